@@ -1,0 +1,68 @@
+# Midvbe: `make` builds everything and runs the sign-off; `make test` runs the tests.
+# Needs on PATH: python3 (3.11), xschem, magic, ngspice, netgen, klayout and signoff; PDK_ROOT
+# holding sky130A.
+
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT is not set: it must name the folder that holds sky130A)
+endif
+PYTHON   ?= python3
+VENV     := .venv
+PY       := $(VENV)/bin/python
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS   := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
+LAYOUTS    := $(wildcard layout/*.tcl)
+GDS        := $(patsubst layout/%.tcl,build/gds/midvbe_%.gds,$(LAYOUTS))
+
+.PHONY: all install render netlist layout signoff test lock clean
+
+all: install render netlist layout signoff
+
+install: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e .
+	touch $@
+
+# The sizing's copies: xschem/midvbe_rarray.sch, design/sizing.spice, build/layout/sizing.tcl.
+# render needs only the standard library, so a fault's copy of the project builds without .venv.
+render:
+	$(PYTHON) -m midvbe render
+
+# xschem writes the top level's .subckt line as a comment unless top_is_subckt is set; it needs a
+# ~/.xschem folder, and runs started together want undo_type memory.
+netlist: render
+	mkdir -p build/netlist $(HOME)/.xschem
+	for sch in $(SCHEMATICS); do \
+	  cell=$$(basename $$sch .sch); \
+	  xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o build/netlist -N $$cell.spice $$sch > build/netlist/$$cell.xschem.log 2>&1 || exit 1; \
+	  grep -q "^\.subckt $$cell " build/netlist/$$cell.spice || { echo "no .subckt $$cell in its netlist"; exit 1; }; \
+	done
+
+# Each layout/CELL.tcl draws midvbe_CELL from build/layout/sizing.tcl and writes build/gds/midvbe_CELL.gds.
+layout: render
+	mkdir -p build/gds build/mag
+	for tcl in $(LAYOUTS); do \
+	  cell=midvbe_$$(basename $$tcl .tcl); \
+	  rm -f build/gds/$$cell.gds; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $$tcl < /dev/null > build/mag/$$cell.log 2>&1; \
+	  test -s build/gds/$$cell.gds || { tail -20 build/mag/$$cell.log; echo "$$tcl wrote no build/gds/$$cell.gds"; exit 1; }; \
+	done
+
+signoff:
+	signoff run signoff/bandgap.toml
+
+test: install
+	$(PY) -m pytest -q
+
+# While working only, never in CI: the locked specification and pending list, copied unchanged.
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Midvbe: an equation-based bandgap sizing tool and the SKY130 reference it sizes."""

@@ -1,0 +1,120 @@
+"""Reader of design/sizing.toml, the one parameter file of the schematics, layouts and benches.
+
+Every key is required and checked for its type and range here, so that a missing or garbled
+value stops the build with the file, the key and the reason, before anything is written.
+"""
+from __future__ import annotations
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+# Widths of res_xhigh_po that the kit draws (its device generators res_xhigh_po_0p35 .. _5p73).
+XHIGH_PO_WIDTHS_UM = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
+
+# section -> key -> (type, least value, greatest value)
+KEYS: dict[str, dict[str, tuple[type, float, float]]] = {
+    "bias": {"i_ua": (float, 0.05, 50.0)},
+    "pnp": {"n": (int, 8, 8)},
+    "rarray": {
+        "w_um": (float, 0.35, 5.73),
+        "l_um": (float, 0.5, 500.0),
+        "n_r1": (int, 1, 200),
+        "n_r2": (int, 1, 2000),
+        "n_r2x_low": (int, 1, 2000),
+        "n_tap": (int, 32, 32),
+        "n_shunt": (int, 1, 64),
+    },
+}
+
+
+class SizingError(Exception):
+    """design/sizing.toml is missing, garbled or out of range."""
+
+
+@dataclass(frozen=True)
+class Sizing:
+    i_ua: float
+    n_pnp: int
+    w_um: float
+    l_um: float
+    n_r1: int
+    n_r2: int
+    n_r2x_low: int
+    n_tap: int
+    n_shunt: int
+
+    @property
+    def res_model(self) -> str:
+        """The kit's subcircuit of the unit resistor, as the schematic and the extraction name it."""
+        return "res_xhigh_po_" + XHIGH_PO_WIDTHS_UM[self.w_um]
+
+    @property
+    def groups(self) -> dict[str, int]:
+        """Units of each placed group of midvbe_rarray, in the order the layout names them."""
+        return {"R1": self.n_r1, "R2": self.n_r2, "R2XL": self.n_r2x_low,
+                "R2XT": self.n_tap, "R2XS": self.n_shunt}
+
+    @property
+    def section_units(self) -> float:
+        """Resistance of the tapped section of R2' in units: n_tap in parallel with n_shunt."""
+        return self.n_tap * self.n_shunt / (self.n_tap + self.n_shunt)
+
+    def r2x_units(self, code: int | None = None) -> float:
+        """R2' in units, from its foot to tap `code`, or end to end when code is None."""
+        if code is None:
+            return self.n_r2x_low + self.section_units
+        if not 0 <= code < self.n_tap:
+            raise ValueError(f"code {code} outside 0..{self.n_tap - 1}")
+        return self.n_r2x_low + self.section_units * code / self.n_tap
+
+
+def _value(path: Path, section: str, key: str, table: dict, kind: type, lo: float, hi: float):
+    where = f"{path}: [{section}] {key}"
+    if key not in table:
+        raise SizingError(f"{where}: missing")
+    value = table[key]
+    # bool is an int in Python; a TOML true is never a count or a size
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SizingError(f"{where}: {value!r} is not a number")
+    if kind is int and not isinstance(value, int):
+        raise SizingError(f"{where}: {value!r} is not a whole number")
+    if not lo <= value <= hi:
+        raise SizingError(f"{where}: {value!r} outside {lo:g} .. {hi:g}")
+    return kind(value)
+
+
+def load(path: str | Path = "design/sizing.toml") -> Sizing:
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise SizingError(f"{path}: no such file") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as err:
+        raise SizingError(f"{path}: not TOML: {err}") from None
+    got: dict[str, float | int] = {}
+    for section, keys in KEYS.items():
+        table = data.get(section)
+        if not isinstance(table, dict):
+            raise SizingError(f"{path}: [{section}] missing")
+        unknown = sorted(set(table) - set(keys))
+        if unknown:
+            raise SizingError(f"{path}: [{section}] unknown key {unknown[0]}")
+        for key, (kind, lo, hi) in keys.items():
+            got[f"{section}.{key}"] = _value(path, section, key, table, kind, lo, hi)
+    unknown = sorted(set(data) - set(KEYS))
+    if unknown:
+        raise SizingError(f"{path}: unknown section [{unknown[0]}]")
+    w = got["rarray.w_um"]
+    if w not in XHIGH_PO_WIDTHS_UM:
+        raise SizingError(f"{path}: [rarray] w_um: {w!r} is not a width of the kit's res_xhigh_po"
+                          f" ({' '.join(f'{x:g}' for x in XHIGH_PO_WIDTHS_UM)})")
+    l_um = got["rarray.l_um"]
+    if abs(l_um * 100 - round(l_um * 100)) > 1e-9:
+        raise SizingError(f"{path}: [rarray] l_um: {l_um!r} is off the 0.01 um grid")
+    return Sizing(i_ua=got["bias.i_ua"], n_pnp=got["pnp.n"], w_um=w, l_um=l_um,
+                  n_r1=got["rarray.n_r1"], n_r2=got["rarray.n_r2"],
+                  n_r2x_low=got["rarray.n_r2x_low"], n_tap=got["rarray.n_tap"],
+                  n_shunt=got["rarray.n_shunt"])

@@ -1,0 +1,42 @@
+"""Shared fixtures: the project's root, and netlists made by xschem from a given project tree."""
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+if not os.environ.get("PDK_ROOT"):
+    raise RuntimeError("PDK_ROOT is not set: it must name the folder that holds sky130A")
+PDK_ROOT = Path(os.environ["PDK_ROOT"])
+
+
+def xschem_netlist(sch: Path, out: Path, home: Path) -> str:
+    """Netlist one schematic as the Makefile does (top level as a .subckt); fails on any error."""
+    (home / ".xschem").mkdir(parents=True, exist_ok=True)
+    out.mkdir(parents=True, exist_ok=True)
+    cell = sch.stem
+    run = subprocess.run(
+        ["xschem", "-n", "-s", "-q", "-x", "--rcfile",
+         str(PDK_ROOT / "sky130A/libs.tech/xschem/xschemrc"),
+         "--tcl", "set top_is_subckt 1; set undo_type memory",
+         "-o", str(out), "-N", f"{cell}.spice", str(sch)],
+        capture_output=True, text=True, env=os.environ | {"HOME": str(home)}, timeout=120)
+    netlist = out / f"{cell}.spice"
+    assert run.returncode == 0 and netlist.exists(), f"xschem failed on {sch}:\n{run.stderr}"
+    return netlist.read_text()
+
+
+@pytest.fixture
+def root() -> Path:
+    return ROOT
+
+
+@pytest.fixture
+def project_copy(tmp_path) -> Path:
+    """A copy of the sources that render and netlist read, to run them on other sizings."""
+    copy = tmp_path / "project"
+    for part in ("design", "templates", "xschem"):
+        shutil.copytree(ROOT / part, copy / part)
+    return copy
