@@ -39,7 +39,7 @@ the specification not met yet and for every part of the plan not built yet.
 | benches/ | ngspice decks that signoff runs at every corner on the extracted cells |
 | signoff/ | bandgap.toml, the locked bandgap.limits.toml (an unchanged copy), pending |
 | tests/ | pytest; cases/ the project's own inputs, fixtures/ files from elsewhere, faults/ planted bugs |
-| docs/ | review.md, the design review's findings and the runs that close them |
+| docs/ | review.md, the design review's findings and the runs that close them; reports/ |
 | doc/ | design_review.rst, cases of the second review of the plan |
 | build/ | everything built (not in git) |
 
@@ -53,8 +53,8 @@ the specification not met yet and for every part of the plan not built yet.
   R2' is n_r2x_low units from R2XM up to TAP0, then a tapped section of 32 units in series (tap k at
   the foot of unit k) shunted by n_shunt units from TAP0 to R2XP. The shunt keeps one unit
   everywhere while making the trim step a small fraction of a unit: at I near 2 uA and K near 10,
-  taps on a plain string of units would step by a whole unit, several times the step that the
-  plan's trim range of about +-2.5 % of VREF in 32 codes needs.
+  taps on a plain string of units would step by a whole unit, 27 mV at VREF, some 17 times the
+  step that the plan's trim range of about +-2.5 % of VREF in 32 codes needs.
 
-Their benches (benches/dvbe.spice, benches/rratio.spice) and the figures of the last run are in
-docs/review.md.
+Their benches (benches/dvbe.spice, benches/rratio.spice) and the figures of the run that signed
+them through drc, lvs and pex are in the report "The central cells after extraction" (docs/reports/).

@@ -17,5 +17,5 @@ second reading of the plan".
 | DR-7 | the op-amp cannot reach the mirror's gate voltage | benches print va_vb_mv at tt, ff_hot_5v0, fs_cold_5v0; a [[goal]] holds it within 1 mV | open: step 4 |
 | DR-8 | the input pair's headroom counted twice | benches print the tail's VSD; a [[goal]] holds it >= 0.35 V at ss_cold_2v4 | open: step 4 |
 | DR-9 | the trim switches lose gate drive at ss_cold_2v4 | the trim bench at ss_cold_2v4 with bridges at VDD: all 31 steps >= 0.5 LSB; each switch's on-resistance printed | open: step 5 |
-| DR-10 | the cell split cut across the matched arrays | signoff lvs clean for every cell; fault pnp_shorted caught | see below |
+| DR-10 | the cell split cut across the matched arrays | signoff lvs clean for every cell; fault pnp_shorted caught | closed for the central cells: lvs of midvbe_pnp8 (35 devices, 5 ports) and midvbe_rarray (77 devices, 39 ports) clean and pnp_shorted caught by lvs, in the run of the report "The central cells after extraction"; every later cell is held to it by the same lvs check |
 | DR-11 | supply current budgeted at tt, judged at ff_hot | iq at the five corners; the sizer's ff_hot prediction within 10 % of the bench | open: step 3 (sizer), step 4 (iq bench) |
