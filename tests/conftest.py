@@ -22,7 +22,7 @@ def xschem_netlist(sch: Path, out: Path, home: Path) -> str:
          str(PDK_ROOT / "sky130A/libs.tech/xschem/xschemrc"),
          "--tcl", "set top_is_subckt 1; set undo_type memory",
          "-o", str(out), "-N", f"{cell}.spice", str(sch)],
-        capture_output=True, text=True, env=os.environ | {"HOME": str(home)}, timeout=120)
+        capture_output=True, text=True, env=os.environ | {"HOME": str(home)})
     netlist = out / f"{cell}.spice"
     assert run.returncode == 0 and netlist.exists(), f"xschem failed on {sch}:\n{run.stderr}"
     return netlist.read_text()

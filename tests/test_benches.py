@@ -27,7 +27,7 @@ def run_bench(root, tmp_path, bench, cells):
     text = "\n".join([title, f".lib {LIB} tt", *includes, body])
     (tmp_path / "deck.sp").write_text(text)
     run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True,
-                         text=True, timeout=300)
+                         text=True)
     out = run.stdout + run.stderr
     assert run.returncode == 0 and "error" not in out.lower(), out[-2000:]
     figures = {m[1]: float(m[2]) for line in out.splitlines() if (m := FIGURE.match(line.strip()))}

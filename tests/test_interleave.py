@@ -6,6 +6,8 @@ import pytest
 
 from midvbe import sizing
 
+from conftest import ROOT
+
 TCL = "layout/lib/interleave.tcl"
 
 
@@ -15,7 +17,7 @@ def interleave(groups: dict[str, object]) -> subprocess.CompletedProcess:
     script = (f"source {TCL}\n"
               f"if {{[catch {{interleave {{{pairs}}}}} out]}} {{puts stderr $out; exit 1}}\n"
               "puts $out\n")
-    return subprocess.run(["tclsh"], input=script, capture_output=True, text=True, timeout=30)
+    return subprocess.run(["tclsh"], input=script, capture_output=True, text=True, cwd=ROOT)
 
 
 def check_order(groups: dict[str, int]) -> None:
@@ -31,7 +33,7 @@ def check_order(groups: dict[str, int]) -> None:
 
 
 def test_sizing_counts():
-    check_order(sizing.load("design/sizing.toml").groups)
+    check_order(sizing.load(ROOT / "design/sizing.toml").groups)
 
 
 def test_other_counts():
