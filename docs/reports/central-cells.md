@@ -1,8 +1,8 @@
 # The central cells after extraction
 
-Run: `.ci/run` on a clean clone of main at the commit that added the central cells, 2026-12-25
-(signoff 1.6c, ngspice-45, Magic 8.3.629, xschem 3.4.7, the kit's combined ngspice library),
-report build/signoff/bandgap/report.json and spec/values.csv of that run. Verdict: SIGNOFF OPEN,
+Run: `.ci/run` on a clean clone of main at commit 095b599, 2026-12-25 (signoff 1.6c, ngspice-45, Magic 8.3.629, xschem 3.4.7, the kit's combined ngspice library),
+report build/signoff/bandgap/report.json and spec/values.csv of that run; a second `.ci/run` on
+a clean clone at commit 290c293 gave the same values in spec/values.csv. Verdict: SIGNOFF OPEN,
 with every failing item on signoff/pending. The sizing is design/sizing.toml's provisional one.
 
 | check | midvbe_pnp8 | midvbe_rarray |
@@ -33,5 +33,6 @@ Reading the figures:
   (step 2 of the plan) reads the collector current, not the forced emitter current.
 - The ratios are short by 0.05 to 0.07 %, mostly the metal2 links' resistance (the same rows
   read -0.011 to -0.015 % in the first whole `signoff run signoff/bandgap.toml` of the same
-  layouts, 2026-12-25, made before the resistor array was set to parasitics "rc"); R1's one
+  layouts, 2026-12-25, on the working tree before the first commit, when the resistor array
+  still had parasitics "c"); R1's one
   link crosses about half the row. Mismatch was not simulated for these rows.
