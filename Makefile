@@ -1,6 +1,8 @@
-# Midvbe: `make` builds everything and runs the sign-off; `make test` runs the tests.
-# Needs on PATH: python3 (3.11), xschem, magic, ngspice, netgen, klayout and signoff; PDK_ROOT
-# holding sky130A.
+# ----------------------------------------------------------------------------------------------
+# Makefile: Midvbe's build, sign-off and tests
+# ----------------------------------------------------------------------------------------------
+# `make` builds everything and runs the sign-off; `make test` runs the tests. Needs on PATH:
+# python3 (3.11), xschem, magic, ngspice, netgen, klayout and signoff; PDK_ROOT holding sky130A.
 
 ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT is not set: it must name the folder that holds sky130A)
@@ -16,9 +18,9 @@ NETLISTS   := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 LAYOUTS    := $(wildcard layout/*.tcl)
 GDS        := $(patsubst layout/%.tcl,build/gds/midvbe_%.gds,$(LAYOUTS))
 
-.PHONY: all install render netlist layout signoff test lock clean
+.PHONY: all install fit render netlist layout signoff test lock clean
 
-all: install render netlist layout signoff
+all: install fit render netlist layout signoff
 
 install: $(VENV)/.installed
 
@@ -27,6 +29,11 @@ $(VENV)/.installed: pyproject.toml
 	$(PY) -m pip install --quiet --upgrade pip
 	$(PY) -m pip install --quiet -e .
 	touch $@
+
+# Device fit: ngspice sweeps in build/fit, design/fit.toml rewritten only when its numbers move.
+# Fails on a missed limit that signoff/pending does not list with its best figure.
+fit: install
+	$(PY) -m midvbe fit
 
 # The sizing's copies: xschem/midvbe_rarray.sch, design/sizing.spice, build/layout/sizing.tcl.
 # render needs only the standard library, so a fault's copy of the project builds without .venv.

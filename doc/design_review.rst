@@ -1,15 +1,163 @@
-Design review: cases from a second reading of the plan
-=======================================================
+Design review of Midvbe
+=======================
 
-Five cases were found by reading the plan and the specification, after the first design review
-(whose findings DR-1 to DR-11 stand in the project's review table). Each is entered here in the
-project's words, with what was run for it. None of the parts the cases bear on (the start-up
-branch, the trim algorithm, the trim range, power-down) is built yet, so each case's rule is
-written into that part's open item in signoff/pending, where it stays until the part is built and
-the case is run against it.
+1. Review table
+---------------
 
-Case 1: a dead start-up case hidden by the other case's figure
----------------------------------------------------------------
+Every finding of the design review of the plan (DR-1 to DR-15) and every case of the second
+reading (section 3) has one row below. A row is closed only when its test or run has passed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 24 12 22 24 18
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - DR-1
+     - the sizer's alpha is taken from the card, while ngspice applies no tc1/tc2 to res_xhigh_po: sizer_tz misses by about 31 C
+     - high: a binding row fails
+     - the fit sweeps a unit resistor and the PNP's beta in ngspice; the model evaluates alpha at each T; the card's case is predicted beside it
+     - fit half: tests/test_fit.py, test_fitted_resistor_against_a_second_run (the fitted R(T) against .op runs at -40, 27 and 125 C) and test_card_alpha_against_hand_values (1.56, 1.74, 1.99); sizer half: row sizer_dvdt <= 20 uV/C at tt
+     - fit half closed by those tests in `make test`; sizer half open (step 3)
+   * - DR-2
+     - with the start-up device removed VREF sits near 0 V and t99 reads 0: the row passes a dead core
+     - high: a fault passes
+     - no t99 unless VREF ends within 10 % of vref_target; t99 = max(0, ...); all nodes start at 0 V
+     - fault no_startup caught at one corner or more; a deck with pgate tied to VDD prints no t99; t99 >= 0 at ff_hot_5v0
+     - open (step 4)
+   * - DR-3
+     - start-up after power-down is never judged
+     - high: a failing mode is not run
+     - the startup bench judges every case
+     - both cases <= 50 us at every corner; no_startup fails case (b)
+     - open (step 4)
+   * - DR-4
+     - a +-4.8 % trim restores a +10 % ratio fault, so tc_trimmed never catches it
+     - high: a fault passes
+     - range from the measured spread; the fault changes the drawn ratio only; a second entry fails sizer_vref_bgr
+     - faults ratio_plus_10pct and ratio_plus_10pct_untrimmed caught; the faulted tc prints code 0
+     - open (steps 4 and 5)
+   * - DR-5
+     - a trim target equal to the sizer's prediction spends the sizer rows' margin again: 32.5 to 40.5 ppm/C
+     - high: a binding row fails
+     - vref_target is the box-optimal VREF of a 32-code sweep; trim.ctl compares with vref_target + LSB/2
+     - tc <= 20 ppm/C at the five corners; the chosen code equals the best of a 32-code sweep
+     - open (step 5)
+   * - DR-6
+     - mirror mismatch gives 60 to 74 ppm/C at one sigma and no binding row sees it
+     - high: a binding row is blind
+     - mirror sigma(dI/I) budgeted; row tc_trimmed_mc binding
+     - mctc at 40 samples in CI and 500 in `make mc`
+     - open (step 7)
+   * - DR-7
+     - a one-stage OTA tops out near 1.5 to 1.9 V, below the mirror gate at tt
+     - high: the loop loses regulation
+     - a second stage whose output reaches VDD - VSG
+     - benches print va_vb_mv at tt, ff_hot_5v0, fs_cold_5v0; a goal holds it within 1 mV
+     - open (step 4)
+   * - DR-8
+     - at ss_cold_2v4 VBE + VSG leave 0.24 V for a tail that needs 0.25 V
+     - high: the tail leaves saturation
+     - a wide weak-inversion input pair in its own n-well
+     - benches print the tail's VSD; a goal holds it >= 0.35 V at ss_cold_2v4
+     - open (step 4)
+   * - DR-9
+     - the tap switches lose their gate drive at ss_cold_2v4
+     - high: trim codes stop moving VREF
+     - tap selection into a node that carries no DC current; bridges at v(vdd) levels
+     - the trim bench at ss_cold_2v4 with bridges at VDD: all 31 steps >= 0.5 LSB, each switch's on-resistance printed
+     - open (step 6)
+   * - DR-10
+     - a PTAT-core cell that places the shared arrays fails LVS, separate arrays break the matching
+     - high: LVS fails
+     - cells follow the layout
+     - signoff lvs clean for every cell; fault pnp_shorted caught
+     - closed for the central cells: lvs of midvbe_pnp8 (35 devices, 5 ports) and midvbe_rarray (77 devices, 39 ports) clean and pnp_shorted caught, in the run of the report "The central cells after extraction"; every later cell is held to the same lvs check
+   * - DR-11
+     - supply current budgeted at tt reads about 1.95 times higher at ff_hot_5v0
+     - high: a binding row fails
+     - the sizer evaluates Iq at every corner, <= 22 uA at ff_hot_5v0
+     - iq at the five corners; the sizer's ff_hot prediction within 10 % of the bench
+     - open (steps 3 and 4)
+   * - DR-12
+     - a Miller op-amp driving the mirror gates cannot give 45 dB at 1 kHz and a stable loop
+     - high: a binding row fails
+     - the second stage sinks from a diode-connected master at VDD; dominant pole at the first stage
+     - psrr and the loop bench at the five corners; own row phase margin >= 55 degrees
+     - open (step 4)
+   * - DR-13
+     - the op-amp takes about 52 us to charge its own input pair at ss_cold_2v4
+     - high: a binding row fails
+     - the start-up branch also feeds the op-amp's tail and load, and lets go on the first-stage current
+     - the startup bench at ss_cold_2v4, cases (a), (b) and (c), with t99_us and the tail's settling time
+     - open (step 4)
+   * - DR-14
+     - the mirror's threshold mismatch leaves a slope after trim
+     - medium: spends the TC budget
+     - mirror sigma(dI/I) <= 0.15 % a leg; the sizer predicts the T^-1.19 term
+     - mctc at 40 and 500 samples; the sizer's predicted sigma against the mctc spread
+     - open (steps 3 and 7)
+   * - DR-15
+     - a single-unit Q1 spends the whole TC budget on its own XTI mismatch
+     - high: tc_trimmed_mc fails
+     - Q1 as m1 units (at least 4) and Q2 as 8 m1 units in one common centroid
+     - mismatch run of midvbe_pnp8 (40 draws), sigma of the non-PTAT part <= 100 uV; mctc
+     - open (issue of the 4:32 array)
+   * - Case 1
+     - a dead start-up case hidden by the other case's figure
+     - high: a fault passes
+     - one t99_us, the largest, printed only when every case ends within 10 %
+     - the startup bench with each case dead in turn
+     - open (step 4); rule in midvbe:todo:bench:startup
+   * - Case 2
+     - a new mismatch sample at every trim step
+     - high: trimmed rows judge a mixed part
+     - none needed under the sign-off command
+     - probe tests/cases/probe_reset, section 3.2
+     - holds under signoff; to be shown again on trim.ctl
+   * - Case 3
+     - the trim threshold lands one code low
+     - medium: half an LSB of TC
+     - compare with vref_target + LSB/2
+     - trim.ctl on a staircase deck
+     - open (step 5); rule in midvbe:todo:bench:trim_ctl
+   * - Case 4
+     - the trim range leaves out the shift that real resistors need
+     - medium: silicon may not trim
+     - cover the spread around both targets
+     - the trim range from the spread
+     - open (step 5); rule in midvbe:todo:step:trim_range
+   * - Case 5
+     - restart after a power-down is neither ensured nor tested
+     - high: a failing mode is not run
+     - PD pulls va, vb and VR_PTAT to VSS; a third start-up case
+     - startup case (c)
+     - open (step 4); rule in midvbe:todo:bench:startup_restart
+
+2. The device fit (DR-1, fit half)
+-----------------------------------
+
+``make fit`` sweeps a unit res_xhigh_po (w = 1.41 um, l = 9.1 um) from -40 to 125 C in ngspice
+and records R(T) as ngspice simulates it, beside the card's tc1 and tc2, which ngspice 45 does not
+apply. It also records beta(T) of both PNPs at their fitted currents. The tests named in the DR-1
+row hold the fitted R(T) against a second ngspice run and the card's alpha against the hand values.
+Step 3's model is to evaluate alpha at each temperature from these records.
+
+3. Cases from a second reading of the plan
+------------------------------------------
+
+Five cases were found by reading the plan and the specification, after the first design review.
+Each is entered here in the project's words, with what was run for it. None of the parts the cases
+bear on (the start-up branch, the trim algorithm, the trim range, power-down) is built yet, so each
+case's rule is written into that part's open item in signoff/pending, where it stays until the part
+is built and the case is run against it.
+
+3.1 Case 1: a dead start-up case hidden by the other case's figure
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Holds for the plan. The startup bench prints ``t99_us`` once for each case, and a case whose VREF
 is not within 10 % of vref_target at 200 us prints nothing. The sign-off judges every value that
 is printed, so a block that never starts on a plain power-up but starts when PD falls would print
@@ -17,8 +165,8 @@ one passing figure and meet the row. Rule for the bench: print a single ``t99_us
 the cases, and only when every case ends within 10 % of vref_target; test it with each case dead
 in turn. Nothing was simulated: the bench does not exist yet.
 
-Case 2: a new mismatch sample at every trim step
-------------------------------------------------
+3.2 Case 2: a new mismatch sample at every trim step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Does not hold under the sign-off command, by the probe below; to be shown again on trim.ctl. In a
 plain ngspice run, ``reset`` evaluates the kit's mismatch terms anew; the sign-off command states
 that a run keeps its sample across ``alterparam`` and ``reset``. The probe
@@ -30,16 +178,16 @@ sample the three steps gave the same R1 to every printed digit (27164.2157, 2689
 other. trim.ctl, when written, prints one device's mismatch value at each step and in the final
 sweep, as the case asks.
 
-Case 3: the trim threshold lands one code low
----------------------------------------------
+3.3 Case 3: the trim threshold lands one code low
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Holds for the plan, by reading: successive approximation that keeps a bit while VREF is below
 vref_target - LSB/2 ends on the highest code below that threshold, 0.5 to 1.5 LSB under the
 target, not within 0.5 LSB of it. Rule for trim.ctl: compare with vref_target + LSB/2 and keep a
 bit when VREF is at or below it; test with the target exactly on a code and just either side of
 a midpoint. Nothing was simulated: trim.ctl does not exist yet.
 
-Case 4: the trim range leaves out the shift that real resistors need
----------------------------------------------------------------------
+3.4 Case 4: the trim range leaves out the shift that real resistors need
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Holds for the plan, by a hand calculation. With the model card's coefficients (tc1 = -1.47e-3 -
 5e-7 x 2000 = -2.47e-3 /C, tc2 = 2.7e-6 /C^2, Tnom 25 C) a resistor is 1.17 times its 25 C value
 at -40 C and 0.78 times at 125 C. The PTAT current rises by the inverse, and V_BE with it: about
@@ -49,8 +197,8 @@ for. Rule for the trim range (step 6): cover the measured spread around both the
 and the predicted silicon target; if ratio_plus_10pct then no longer saturates the trim, list it
 as the plan's fault table allows.
 
-Case 5: restart after a power-down is neither ensured nor tested
-----------------------------------------------------------------
+3.5 Case 5: restart after a power-down is neither ensured nor tested
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Holds for the plan, by reading: PD high turns the mirror and op-amp off but nothing discharges va
 and vb, whose large input gates hold charge for well over a millisecond; a start-up branch that
 senses va can take the core as running when PD falls and leave it off, and both start-up cases

@@ -1,4 +1,6 @@
-"""python -m midvbe COMMAND: the steps of the sizing tool (only `render` is built yet)."""
+# ----------------------------------------------------------------------------------------------
+# midvbe/__main__.py: python -m midvbe fit | render
+# ----------------------------------------------------------------------------------------------
 import argparse
 import sys
 from pathlib import Path
@@ -10,10 +12,21 @@ from .sizing import SizingError
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m midvbe")
     sub = parser.add_subparsers(dest="command", required=True)
+    p = sub.add_parser("fit", help="device fit from ngspice sweeps into design/fit.toml")
+    p.add_argument("--root", type=Path, default=Path("."))
+    p.add_argument("--out", type=Path, default=None, help="write here, not design/fit.toml")
+    p.add_argument("--check", action="store_true",
+                   help="compare with design/fit.toml and write nothing")
     p = sub.add_parser("render", help="fill templates/ with design/sizing.toml")
     p.add_argument("--root", type=Path, default=Path("."))
     p.add_argument("--sizing", type=Path, default=None)
     args = parser.parse_args(argv)
+
+    if args.command == "fit":
+        # numpy, scipy and spicelib live in the virtualenv; render needs none of them
+        from . import fit
+        return fit.main(args.root.resolve(), args.out, args.check)
+
     try:
         for path in render.main(args.root, args.sizing):
             print(f"wrote {path}")

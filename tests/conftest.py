@@ -1,4 +1,6 @@
-"""Shared fixtures: the project's root, and netlists made by xschem from a given project tree."""
+# ----------------------------------------------------------------------------------------------
+# conftest.py: shared fixtures and helpers of the tests
+# ----------------------------------------------------------------------------------------------
 import os
 import shutil
 import subprocess
@@ -26,6 +28,18 @@ def xschem_netlist(sch: Path, out: Path, home: Path) -> str:
     netlist = out / f"{cell}.spice"
     assert run.returncode == 0 and netlist.exists(), f"xschem failed on {sch}:\n{run.stderr}"
     return netlist.read_text()
+
+
+def listed_miss(root: Path, key: str, figure: str) -> None:
+    """A case that misses passes only while signoff/pending lists it with its figure."""
+    rows = {}
+    for line in (root / "signoff/pending").read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            name, _, reason = line.partition(" ")
+            rows[name] = reason
+    assert key in rows, f"{key}: the case misses ({figure}) and signoff/pending does not list it"
+    assert figure in rows[key], f"{key}: signoff/pending does not give the figure {figure}"
+    print(f"listed miss: {key}: {figure}")
 
 
 @pytest.fixture

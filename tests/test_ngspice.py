@@ -1,0 +1,58 @@
+# ----------------------------------------------------------------------------------------------
+# test_ngspice.py: the ngspice runner fails loudly
+# ----------------------------------------------------------------------------------------------
+import pytest
+
+from midvbe import ngspice
+
+DIVIDER = "v1 a 0 dc 1\nr1 a b 1k\nr2 b 0 3k\n"
+
+
+def test_run_reads_the_raw_file_with_one_thread(tmp_path):
+    result = ngspice.run("divider op", DIVIDER + ".op\n", tmp_path / "run")
+    assert result["v(b)"][0] == pytest.approx(0.75, rel=1e-9)
+    assert result["V(B)"][0] == result["v(b)"][0]
+    init = (tmp_path / "run/.spiceinit").read_text()
+    assert "set num_threads=1" in init and f"set rndseed={ngspice.SEED}" in init
+    with pytest.raises(ngspice.NgspiceError, match="no vector 'v\\(c\\)'"):
+        result["v(c)"]
+
+
+def test_error_names_deck_and_log(tmp_path):
+    with pytest.raises(ngspice.NgspiceError) as err:
+        ngspice.run("badmodel op", "xq1 0 0 e nosuchdevice\n.op\n", tmp_path)
+    said = str(err.value)
+    assert "unknown subckt" in said
+    assert str(tmp_path / "badmodel.spice") in said and str(tmp_path / "badmodel.log") in said
+
+
+def test_no_raw_file_is_an_error(tmp_path):
+    # a deck with no analysis card: ngspice exits 0 and writes no raw file
+    with pytest.raises(ngspice.NgspiceError, match="wrote no raw file"):
+        ngspice.run("noanalysis x", DIVIDER, tmp_path)
+
+
+@pytest.mark.parametrize("line", [
+    "Error: measure  x  find(AT) : out of interval",
+    " meas dc x find v(e1) when v(e1)=5 failed!",
+    "Warning from checkvalid: vector x is not available or has zero length.",
+    "No .measure possible in batch mode (-b) with -r rawfile set!",
+    "could not find a valid modelname",
+    "ERROR: fatal error in ngspice, exit(1)",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-06",
+])
+def test_log_lines_that_void_a_run(line):
+    assert ngspice.log_failures(f"Circuit: x\n{line}\nTotal analysis time\n") == [line.strip()]
+
+
+def test_clean_log_has_no_failure():
+    clean = ("Note: Compatibility modes selected: hs a\nCircuit: divider op\n"
+             "option SCALE: Scale is set to 1e-06 for instance and model parameters\n"
+             "binary raw file \"divider.raw\"\nNo. of Data Rows : 34\n")
+    assert ngspice.log_failures(clean) == []
+
+
+def test_missing_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(ngspice.NgspiceError, match="PDK_ROOT"):
+        ngspice.run("divider op", DIVIDER + ".op\n", tmp_path / "run")
