@@ -216,7 +216,6 @@ class PnpFit:
     m: float
     eg_ev: float
     ln_b: float
-    evaluations: int
 
     @property
     def b(self) -> float:
@@ -256,13 +255,13 @@ def fit_vbe(t_k, i_a, vbe_v) -> PnpFit:
     start = np.array([p[0], -p[2] / p[0] - 4, p[3] / p[0], -p[1] / p[0]])
 
     def residual(x):
-        return PnpFit(*x, evaluations=0).vbe(t_k, i_a) - vbe_v
+        return PnpFit(*x).vbe(t_k, i_a) - vbe_v
 
     result = least_squares(residual, start, method="lm", xtol=1e-15, ftol=1e-15, gtol=1e-15,
                            max_nfev=2000)
     if not result.success or not np.all(np.isfinite(result.x)):
         raise FitError(f"fit did not converge: {result.message}")
-    return PnpFit(*result.x, evaluations=int(result.nfev))
+    return PnpFit(*result.x)
 
 
 def largest(values) -> int:
@@ -334,8 +333,10 @@ def fit_resistor(temps_c, r_ohm) -> dict[str, float]:
     dt = np.asarray(temps_c) - 27.0
     c2, c1, c0 = np.polyfit(dt, r_ohm, 2)
     model = c0 + c1 * dt + c2 * dt ** 2
+    # ngspice applies tc1 and tc2 to the unit's heads only, so R(T) is exactly quadratic and the
+    # residual is rounding; it is kept to 0.1 mohm so that a rerun reproduces it
     return {"r27_ohm": c0, "a1_per_c": c1 / c0, "a2_per_c2": c2 / c0,
-            "residual_max_ohm": float(np.max(np.abs(model - r_ohm)))}
+            "residual_max_ohm": round(float(np.max(np.abs(model - r_ohm))), 4)}
 
 
 def fit_beta(temps_c, beta) -> dict[str, float]:
@@ -461,8 +462,7 @@ def render(outcome: Outcome, run: dict[str, str]) -> str:
             ("eta", _number(fit.eta)), ("m", _number(fit.m)), ("eg_ev", _number(fit.eg_ev)),
             ("b", _number(fit.b)), ("ln_b", _number(fit.ln_b)),
             ("b_unit", _text("A / K^(4+m)")),
-            ("solver", _text(f"scipy least_squares (lm), converged in {fit.evaluations}"
-                             " evaluations")),
+            ("solver", _text("scipy least_squares (lm), converged")),
             ("residual_rms_mv", _number(kept.residual_rms_mv)),
             ("residual_max_mv", _number(kept.residual_max_mv)),
             ("residual_max_at", _text(kept.at(i_res))),

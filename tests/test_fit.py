@@ -14,7 +14,7 @@ from midvbe import card, fit, ngspice
 
 from conftest import listed_miss
 
-KNOWN = fit.PnpFit(eta=1.0175, m=1.44, eg_ev=1.096, ln_b=-28.36, evaluations=0)
+KNOWN = fit.PnpFit(eta=1.0175, m=1.44, eg_ev=1.096, ln_b=-28.36)
 DEVICE = fit.Device("W3p40L3p40", (fit.PLAN_CURRENTS_UA,), "synthetic")
 
 
@@ -110,7 +110,7 @@ def test_committed_fit_against_the_card(root):
     for name in ("W3p40L3p40", "W0p68L0p68"):
         got = committed["pnp"][name]
         values = card.pnp(name)
-        params = fit.PnpFit(got["eta"], got["m"], got["eg_ev"], got["ln_b"], 0)
+        params = fit.PnpFit(got["eta"], got["m"], got["eg_ev"], got["ln_b"])
         i_a = 2e-6 if name == "W3p40L3p40" else got["currents_ua"][1] * 1e-6
         hand = gummel_poon_vbe(values, 27.0, i_a)
         assert params.vbe(27 + fit.KELVIN, i_a) == pytest.approx(hand, abs=1e-3), name
