@@ -97,7 +97,7 @@ def run(title: str, body: str, folder: Path, section: str = "tt", seed: int = SE
         f"{spinit.rstrip()}\nset num_threads=1\nset rndseed={seed}\n")
     deck.write_text(deck_text(title, body, section))
 
-    code = Ngspice.run(deck.name, cwd=folder, exe_log=True, timeout=None)
+    code = Ngspice.run(deck.resolve(), cwd=folder, exe_log=True, timeout=None)
     text = log.read_text(errors="replace") if log.exists() else ""
     failures = log_failures(text)
     if code != 0 or failures:

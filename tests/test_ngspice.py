@@ -8,8 +8,11 @@ from midvbe import ngspice
 DIVIDER = "v1 a 0 dc 1\nr1 a b 1k\nr2 b 0 3k\n"
 
 
-def test_run_reads_the_raw_file_with_one_thread(tmp_path):
+def test_run_reads_the_raw_file_with_one_thread(tmp_path, monkeypatch):
+    (tmp_path / "elsewhere").mkdir()
+    monkeypatch.chdir(tmp_path / "elsewhere")
     result = ngspice.run("divider op", DIVIDER + ".op\n", tmp_path / "run")
+    assert list((tmp_path / "elsewhere").iterdir()) == [], "the run wrote outside its folder"
     assert result["v(b)"][0] == pytest.approx(0.75, rel=1e-9)
     assert result["V(B)"][0] == result["v(b)"][0]
     init = (tmp_path / "run/.spiceinit").read_text()
