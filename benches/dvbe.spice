@@ -1,5 +1,7 @@
-* dvbe: midvbe_pnp8 after extraction. 1 uA into Q1 and 1 uA into the eight Q2 together, a
-* current density ratio of 8, so VBE1 - VBE2 = eta V_T ln 8 (the lecture notes' Delta V = eta V_T
+* dvbe: midvbe_pnp8 after extraction, VBE1 - VBE2 against eta V_T ln 8
+* ----------------------------------------------------------------------------------------------
+* 1 uA into Q1's m1 units together and 1 uA into Q2's 8 m1 units together, a current density
+* ratio of 8 for every m1, so VBE1 - VBE2 = eta V_T ln 8 (the lecture notes' Delta V = eta V_T
 * ln n). Prints its error against that hand value in percent. The cell has no supply: the emitter
 * currents are forced, so nothing here depends on vdd.
 

@@ -1,20 +1,24 @@
-# midvbe_pnp8: the PTAT core's emitters, drawn from build/layout/sizing.tcl; writes build/gds/midvbe_pnp8.gds.
-# A 5 x 7 grid of the kit's fixed vertical PNP (sky130_fd_pr__pnp_05v5_W3p40L3p40, placed by reference):
-# Q1 at the centre, the eight Q2 units on the 3 x 3 ring around it (common centroid, so a linear gradient of
-# Is across the array moves Q1 and the mean of Q2 alike and drops out of VBE1 - VBE2), Q3 and Q4 one pitch
-# beyond on the centre row, and a full ring of dummies, so every active unit has a unit on each side and
-# sees the same etch, implant and well proximity. The collector is the substrate: all collectors, bases and
-# dummy emitters are VSS, with a p+ guard ring around the array.
-# Layers: VSS on li (the dummy emitters too) and a metal1 mesh over the collector rings; emitters on metal2
-# (E2 a ring through the eight Q2 centres, E3 and E4 out along the centre row); E1 and E2 leave on metal3
-# along the centre column, E1 upwards across the E2 ring, E2 downwards from it.
+# ----------------------------------------------------------------------------------------------
+# layout/pnp8.tcl: midvbe_pnp8, the PTAT core's PNP array
+# ----------------------------------------------------------------------------------------------
+# Draws build/gds/midvbe_pnp8.gds from build/layout/sizing.tcl: a grid of the kit's fixed vertical
+# PNP (sky130_fd_pr__pnp_05v5_W3p40L3p40, placed by reference). Q1's m1 units form the block at
+# the centre of a common-centroid core and Q2's 8 m1 units fill the rest of it, so a linear
+# gradient of Is moves Q1 and the mean of Q2 alike and drops out of VBE1 - VBE2. Q3 and Q4 sit
+# beside the core, and a full ring of dummies gives every active unit a unit on each side. The
+# collector is the substrate: collectors, bases and dummy emitters are VSS, with a p+ guard ring.
+# VSS runs on li and a metal1 mesh over the shared collector rings. Emitters: a metal2 strap
+# along each core row through the units of one group, then metal3. E2's straps join two metal3
+# columns at the core's outer columns and a bar under the core, leaving at the bottom; E1's
+# straps join one metal3 column at the centre, leaving at the top. E3 and E4 leave on metal2.
 
 source build/layout/sizing.tcl
 source [file join [file dirname [info script]] lib pnp8_geom.tcl]
+source [file join [file dirname [info script]] lib pnp8_place.tcl]
 
-# Eight Q2 units are the eight neighbours of Q1 in a 3 x 3 block; another ratio needs another placement.
-if {$sizing(n_pnp) != 8} {
-    puts stderr "layout/pnp8.tcl: sizing(n_pnp) = $sizing(n_pnp), this placement holds exactly 8 Q2 units"
+if {[catch {pnp8_place $sizing(core_rows) $sizing(core_cols) $sizing(q1_rows) $sizing(q1_cols) \
+        $sizing(n_pnp)} grid]} {
+    puts stderr "layout/pnp8.tcl: $grid"
     exit 1
 }
 
@@ -27,8 +31,8 @@ set per_um [lindex [box values] 2]
 proc um {x} { return [expr {int(round($x * $::per_um))}] }
 
 # ---- parameters
-set nrow 5                      ;# rows of units, incl. the dummy ring
-set ncol 7                      ;# columns of units, incl. the dummy ring
+set nrow [llength $grid]
+set ncol [llength [lindex $grid 0]]
 set dev  sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 # Facts of the kit cell (sky130_fd_pr__rf_pnp_05v5_W3p40L3p40.mag), measured from its lower-left corner.
@@ -58,26 +62,12 @@ set pitch [expr {$unit - 2 * $ring_in}]
 # The guard ring's outer edge is the cell's origin.
 set off [expr {$gw - $ring_in}]
 set half [expr {$unit / 2}]
-set rc [expr {($nrow - 1) / 2}]
-set cc [expr {($ncol - 1) / 2}]
-
-proc role {r c} {
-    global rc cc
-    set dr [expr {abs($r - $rc)}]
-    set dc [expr {$c - $cc}]
-    if {$dr == 0 && $dc == 0} { return Q1 }
-    if {$dr <= 1 && abs($dc) <= 1} { return Q2 }
-    if {$dr == 0 && $dc == -2} { return Q3 }
-    if {$dr == 0 && $dc == 2} { return Q4 }
-    return QD
-}
-
 array set count {Q1 0 Q2 0 Q3 0 Q4 0 QD 0}
 for {set r 0} {$r < $nrow} {incr r} {
     for {set c 0} {$c < $ncol} {incr c} {
         set x [expr {$off + $c * $pitch}]
         set y [expr {$off + $r * $pitch}]
-        set kind [role $r $c]
+        set kind [lindex $grid $r $c]
         set name ${kind}_$count($kind)
         incr count($kind)
         box values $x $y $x $y
@@ -98,8 +88,8 @@ for {set r 0} {$r < $nrow} {incr r} {
         }
     }
 }
-if {$count(Q2) != $sizing(n_pnp)} {
-    puts stderr "layout/pnp8.tcl: placed $count(Q2) Q2 units for sizing(n_pnp) = $sizing(n_pnp)"
+if {$count(Q1) != $sizing(m1) || $count(Q2) != $sizing(n_pnp) * $sizing(m1)} {
+    puts stderr "layout/pnp8.tcl: placed $count(Q1) Q1 and $count(Q2) Q2 units for m1 = $sizing(m1)"
     exit 1
 }
 
@@ -133,40 +123,79 @@ foreach key [array names kindof] {
     pnp8_via via1 $x $y $pad_v1
 }
 
-# E2: a metal2 ring through the eight Q2 centres, the same wire into every unit.
-lassign $ctr([expr {$rc - 1}],[expr {$cc - 1}]) ex0 ey0
-lassign $ctr([expr {$rc + 1}],[expr {$cc + 1}]) ex1 ey1
-pnp8_strap metal2 "" $ex0 $ey0 $ex1 $ey0 $e_w2 0
-pnp8_strap metal2 "" $ex0 $ey1 $ex1 $ey1 $e_w2 0
-pnp8_strap metal2 "" $ex0 $ey0 $ex0 $ey1 $e_w2 0
-pnp8_strap metal2 "" $ex1 $ey0 $ex1 $ey1 $e_w2 0
+# Each core row: one metal2 strap through every run of adjacent units of one group.
+set rfirst 1
+set rlast [expr {$nrow - 2}]
+set cfirst 2
+set clast [expr {$ncol - 3}]
+set q1rows {}
+for {set r $rfirst} {$r <= $rlast} {incr r} {
+    set c $cfirst
+    while {$c <= $clast} {
+        set kind $kindof($r,$c)
+        set end $c
+        while {$end + 1 <= $clast && $kindof($r,[expr {$end + 1}]) eq $kind} { incr end }
+        lassign $ctr($r,$c) xa y
+        lassign $ctr($r,$end) xb y
+        pnp8_strap metal2 "" $xa $y $xb $y $e_w2 0
+        if {$kind eq "Q1" && $r ni $q1rows} { lappend q1rows $r }
+        set c [expr {$end + 1}]
+    }
+}
 
-# E3 and E4: out along the centre row on metal2, to the left and right edges.
-lassign $ctr($rc,[expr {$cc - 2}]) x3 yc
-lassign $ctr($rc,[expr {$cc + 2}]) x4 yc
-set h2 [expr {$e_w2 / 2}]
-pnp8_rect metal2 0 [expr {$yc - $h2}] $x3 [expr {$yc + $h2}]
-pnp8_rect metal2 $x4 [expr {$yc - $h2}] $W [expr {$yc + $h2}]
-
-# E1 up from Q1 and E2 down from the ring's lower side, on metal3 along the centre column.
-lassign $ctr($rc,$cc) xc yc
+# E2: a metal3 column on each outer core column, via2 on every row's end pad, and a bar under the
+# core along the dummy row's centre line.
 set h3 [expr {$e_w3 / 2}]
-pnp8_via via2 $xc $yc $e_v2
-pnp8_rect metal3 [expr {$xc - $h3}] [expr {$yc - $h3}] [expr {$xc + $h3}] $H
-pnp8_via via2 $xc $ey0 $e_v2
-pnp8_rect metal3 [expr {$xc - $h3}] 0 [expr {$xc + $h3}] [expr {$ey0 + $h3}]
+lassign $ctr(0,$cfirst) xl ybar
+lassign $ctr(0,$clast) xr ybar
+lassign $ctr($rlast,$cfirst) xl ytop
+foreach x [list $xl $xr] col [list $cfirst $clast] {
+    for {set r $rfirst} {$r <= $rlast} {incr r} {
+        if {$kindof($r,$col) ne "Q2"} {
+            puts stderr "layout/pnp8.tcl: the core's outer column holds $kindof($r,$col), E2's via would take it"
+            exit 1
+        }
+    }
+    pnp8_rect metal3 [expr {$x - $h3}] [expr {$ybar - $h3}] [expr {$x + $h3}] [expr {$ytop + $h3}]
+    for {set r $rfirst} {$r <= $rlast} {incr r} {
+        lassign $ctr($r,$col) x y
+        pnp8_via via2 $x $y $e_v2
+    }
+}
+pnp8_rect metal3 [expr {$xl - $h3}] [expr {$ybar - $h3}] [expr {$xr + $h3}] [expr {$ybar + $h3}]
+
+# E1: one metal3 column at the centre of Q1's block, via2 on each Q1 row's strap.
+set xc [expr {($xl + $xr) / 2}]
+set ylow [lindex $ctr([lindex $q1rows 0],$cfirst) 1]
+foreach r $q1rows {
+    pnp8_via via2 $xc [lindex $ctr($r,$cfirst) 1] $e_v2
+}
+pnp8_rect metal3 [expr {$xc - $h3}] [expr {$ylow - $h3}] [expr {$xc + $h3}] $H
+pnp8_rect metal3 [expr {$xc - $h3}] 0 [expr {$xc + $h3}] [expr {$ybar + $h3}]
+
+# E3 and E4: out along their row on metal2, to the left and right edges.
+set h2 [expr {$e_w2 / 2}]
+foreach key [array names kindof] {
+    switch $kindof($key) {
+        Q3 { lassign $ctr($key) x3 y3 }
+        Q4 { lassign $ctr($key) x4 y4 }
+    }
+}
+pnp8_rect metal2 0 [expr {$y3 - $h2}] $x3 [expr {$y3 + $h2}]
+pnp8_rect metal2 $x4 [expr {$y4 - $h2}] $W [expr {$y4 + $h2}]
 
 # ---- ports at the cell's edges, in the schematic's order E1 E2 E3 E4 VSS
 set lp [um 0.5]
 pnp8_port E1 metal3 1 [expr {$xc - $h3}] [expr {$H - $lp}] [expr {$xc + $h3}] $H
 pnp8_port E2 metal3 2 [expr {$xc - $h3}] 0 [expr {$xc + $h3}] $lp
-pnp8_port E3 metal2 3 0 [expr {$yc - $h2}] $lp [expr {$yc + $h2}]
-pnp8_port E4 metal2 4 [expr {$W - $lp}] [expr {$yc - $h2}] $W [expr {$yc + $h2}]
+pnp8_port E3 metal2 3 0 [expr {$y3 - $h2}] $lp [expr {$y3 + $h2}]
+pnp8_port E4 metal2 4 [expr {$W - $lp}] [expr {$y4 - $h2}] $W [expr {$y4 + $h2}]
 set hm [expr {$mesh_w / 2}]
 pnp8_port VSS metal1 5 [expr {$x0 - $hm}] [expr {$y0 - $hm}] [expr {$x0 + $hm}] [expr {$y0 + $hm}]
 
 select top cell
 puts "midvbe_pnp8: [expr {double($W) / $per_um}] um x [expr {double($H) / $per_um}] um"
+puts "midvbe_pnp8: placed [lmap k {Q1 Q2 Q3 Q4 QD} {list $k $count($k)}]"
 file mkdir build/gds
 gds write build/gds/$cell.gds
 quit -noprompt

@@ -1,9 +1,9 @@
-"""Fills the templates with design/sizing.toml.
-
-Writes xschem/midvbe_rarray.sch and design/sizing.spice (committed, each naming this command in
-its first line) and build/layout/sizing.tcl (the layout scripts' copy of the sizing). Every text
-is made before the first file is written, so a bad sizing file writes nothing.
-"""
+# ----------------------------------------------------------------------------------------------
+# midvbe/render.py: fills the templates with design/sizing.toml
+# ----------------------------------------------------------------------------------------------
+# Writes xschem/midvbe_pnp8.sch, xschem/midvbe_rarray.sch and design/sizing.spice (committed,
+# each naming this command in its first line) and build/layout/sizing.tcl (the layout scripts'
+# copy). Every text is made before the first file is written, so a bad sizing writes nothing.
 from __future__ import annotations
 
 from pathlib import Path
@@ -55,12 +55,23 @@ def rarray_sch(s: Sizing, template: str) -> str:
         header=HEADER.replace("design/sizing.toml", "templates/midvbe_rarray.sch and design/sizing.toml"))
 
 
+def pnp8_sch(s: Sizing, template: str) -> str:
+    rows, cols, q1_rows, q1_cols = s.pnp_core
+    grid_rows, grid_cols = s.pnp_grid
+    return Template(template).substitute(
+        m1=s.m1, n_q2=s.n_pnp * s.m1, n_qd=s.pnp_dummies,
+        q1_hi=s.m1 - 1, q2_hi=s.n_pnp * s.m1 - 1, qd_hi=s.pnp_dummies - 1,
+        core=f"{rows}x{cols}", q1_block=f"{q1_rows}x{q1_cols}", grid=f"{grid_rows}x{grid_cols}",
+        header=HEADER.replace("design/sizing.toml", "templates/midvbe_pnp8.sch and design/sizing.toml"))
+
+
 def sizing_spice(s: Sizing) -> str:
     """Parameters that the benches read through $ROOT/design/sizing.spice."""
     lines = [
         f"* {HEADER}",
         f".param i_ua = {s.i_ua:g}",
         f".param n_pnp = {s.n_pnp}",
+        f".param m1 = {s.m1}",
         f".param n_r1 = {s.n_r1}",
         f".param n_r2 = {s.n_r2}",
         f".param n_r2x_low = {s.n_r2x_low}",
@@ -73,7 +84,9 @@ def sizing_spice(s: Sizing) -> str:
 
 def sizing_tcl(s: Sizing) -> str:
     """The layout scripts' copy: one Tcl array, sizing(KEY)."""
-    values = {"i_ua": s.i_ua, "n_pnp": s.n_pnp, "w_um": s.w_um, "l_um": s.l_um,
+    rows, cols, q1_rows, q1_cols = s.pnp_core
+    values = {"i_ua": s.i_ua, "n_pnp": s.n_pnp, "m1": s.m1, "core_rows": rows, "core_cols": cols,
+              "q1_rows": q1_rows, "q1_cols": q1_cols, "w_um": s.w_um, "l_um": s.l_um,
               "res_model": s.res_model, "n_r1": s.n_r1, "n_r2": s.n_r2,
               "n_r2x_low": s.n_r2x_low, "n_tap": s.n_tap, "n_shunt": s.n_shunt}
     lines = [f"# {HEADER}"] + [f"set sizing({k}) {v:g}" if isinstance(v, float)
@@ -83,9 +96,11 @@ def sizing_tcl(s: Sizing) -> str:
 
 def outputs(root: Path, sizing_file: Path) -> dict[Path, str]:
     s = load(sizing_file)
-    template = (root / "templates/midvbe_rarray.sch").read_text()
+    templates = {name: (root / f"templates/{name}.sch").read_text()
+                 for name in ("midvbe_pnp8", "midvbe_rarray")}
     return {
-        root / "xschem/midvbe_rarray.sch": rarray_sch(s, template),
+        root / "xschem/midvbe_pnp8.sch": pnp8_sch(s, templates["midvbe_pnp8"]),
+        root / "xschem/midvbe_rarray.sch": rarray_sch(s, templates["midvbe_rarray"]),
         root / "design/sizing.spice": sizing_spice(s),
         root / "build/layout/sizing.tcl": sizing_tcl(s),
     }

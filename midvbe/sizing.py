@@ -1,8 +1,8 @@
-"""Reader of design/sizing.toml, the one parameter file of the schematics, layouts and benches.
-
-Every key is required and checked for its type and range here, so that a missing or garbled
-value stops the build with the file, the key and the reason, before anything is written.
-"""
+# ----------------------------------------------------------------------------------------------
+# midvbe/sizing.py: reader of design/sizing.toml
+# ----------------------------------------------------------------------------------------------
+# Every key is required and checked for its type and range here, so that a missing or garbled
+# value stops the build with the file, the key and the reason, before anything is written.
 from __future__ import annotations
 
 import tomllib
@@ -12,10 +12,14 @@ from pathlib import Path
 # Widths of res_xhigh_po that the kit draws (its device generators res_xhigh_po_0p35 .. _5p73).
 XHIGH_PO_WIDTHS_UM = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
 
+# Units of Q1 -> the common-centroid core of midvbe_pnp8: (rows, columns) of the core and of Q1's
+# block at its centre; Q2 takes the rest of the core, 8 units for each of Q1's.
+PNP_CORES = {1: (3, 3, 1, 1), 2: (3, 6, 1, 2), 4: (6, 6, 2, 2), 8: (6, 12, 2, 4)}
+
 # section -> key -> (type, least value, greatest value)
 KEYS: dict[str, dict[str, tuple[type, float, float]]] = {
     "bias": {"i_ua": (float, 0.05, 50.0)},
-    "pnp": {"n": (int, 8, 8)},
+    "pnp": {"n": (int, 8, 8), "m1": (int, 1, 8)},
     "rarray": {
         "w_um": (float, 0.35, 5.73),
         "l_um": (float, 0.5, 500.0),
@@ -36,6 +40,7 @@ class SizingError(Exception):
 class Sizing:
     i_ua: float
     n_pnp: int
+    m1: int
     w_um: float
     l_um: float
     n_r1: int
@@ -48,6 +53,22 @@ class Sizing:
     def res_model(self) -> str:
         """The kit's subcircuit of the unit resistor, as the schematic and the extraction name it."""
         return "res_xhigh_po_" + XHIGH_PO_WIDTHS_UM[self.w_um]
+
+    @property
+    def pnp_core(self) -> tuple[int, int, int, int]:
+        return PNP_CORES[self.m1]
+
+    @property
+    def pnp_grid(self) -> tuple[int, int]:
+        """Rows and columns of midvbe_pnp8: the core, a column for Q3 and one for Q4, and a ring
+        of dummies."""
+        rows, cols, _, _ = self.pnp_core
+        return rows + 2, cols + 4
+
+    @property
+    def pnp_dummies(self) -> int:
+        rows, cols = self.pnp_grid
+        return rows * cols - (1 + self.n_pnp) * self.m1 - 2
 
     @property
     def groups(self) -> dict[str, int]:
@@ -111,10 +132,14 @@ def load(path: str | Path = "design/sizing.toml") -> Sizing:
     if w not in XHIGH_PO_WIDTHS_UM:
         raise SizingError(f"{path}: [rarray] w_um: {w!r} is not a width of the kit's res_xhigh_po"
                           f" ({' '.join(f'{x:g}' for x in XHIGH_PO_WIDTHS_UM)})")
+    m1 = got["pnp.m1"]
+    if m1 not in PNP_CORES:
+        raise SizingError(f"{path}: [pnp] m1: {m1!r} units of Q1; midvbe_pnp8 is drawn for"
+                          f" {', '.join(map(str, PNP_CORES))} only")
     l_um = got["rarray.l_um"]
     if abs(l_um * 100 - round(l_um * 100)) > 1e-9:
         raise SizingError(f"{path}: [rarray] l_um: {l_um!r} is off the 0.01 um grid")
-    return Sizing(i_ua=got["bias.i_ua"], n_pnp=got["pnp.n"], w_um=w, l_um=l_um,
+    return Sizing(i_ua=got["bias.i_ua"], n_pnp=got["pnp.n"], m1=m1, w_um=w, l_um=l_um,
                   n_r1=got["rarray.n_r1"], n_r2=got["rarray.n_r2"],
                   n_r2x_low=got["rarray.n_r2x_low"], n_tap=got["rarray.n_tap"],
                   n_shunt=got["rarray.n_shunt"])

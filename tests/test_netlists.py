@@ -1,6 +1,6 @@
-"""The schematics' netlists, made by xschem as the Makefile makes them: midvbe_pnp8 holds one Q1,
-eight Q2, one Q3, one Q4 and the dummies; midvbe_rarray holds the unit counts of the sizing file
-it was rendered from, wired as strings between its ports."""
+# ----------------------------------------------------------------------------------------------
+# test_netlists.py: the schematics' netlists hold the sizing's units
+# ----------------------------------------------------------------------------------------------
 import re
 from collections import Counter, defaultdict
 
@@ -28,19 +28,37 @@ def group(name: str) -> str:
     return re.sub(r"^X|\[\d+\]$", "", name)
 
 
-def test_pnp8_units(root, tmp_path):
-    netlist = xschem_netlist(root / "xschem/midvbe_pnp8.sch", tmp_path / "net", tmp_path / "home")
+def pnp8_checks(netlist: str, sizing_file) -> None:
+    s = load(sizing_file)
     assert re.search(r"^\.subckt midvbe_pnp8 E1 E2 E3 E4 VSS$", netlist, re.M)
     found = devices(netlist)
     assert {model for _, _, model, _ in found} == {"sky130_fd_pr__pnp_05v5_W3p40L3p40"}
     assert all(re.search(r"\bm=1\b", rest) for _, _, _, rest in found), "a unit with m > 1"
     counts = Counter(group(name) for name, *_ in found)
-    assert counts == {"Q1": 1, "Q2": 8, "Q3": 1, "Q4": 1, "QD": 24}
+    assert counts == {"Q1": s.m1, "Q2": s.n_pnp * s.m1, "Q3": 1, "Q4": 1, "QD": s.pnp_dummies}
+    rows, cols = s.pnp_grid
+    assert sum(counts.values()) == rows * cols
     emitters = defaultdict(set)
     for name, (c, b, e), _, _ in found:
         assert (c, b) == ("VSS", "VSS"), f"{name}: base and collector belong on VSS"
         emitters[group(name)].add(e)
     assert emitters == {"Q1": {"E1"}, "Q2": {"E2"}, "Q3": {"E3"}, "Q4": {"E4"}, "QD": {"VSS"}}
+
+
+def test_pnp8_has_the_units_of_the_sizing(root, tmp_path):
+    netlist = xschem_netlist(root / "xschem/midvbe_pnp8.sch", tmp_path / "net", tmp_path / "home")
+    pnp8_checks(netlist, root / "design/sizing.toml")
+    assert load(root / "design/sizing.toml").m1 == 4
+
+
+def test_pnp8_follows_another_sizing(root, project_copy, tmp_path):
+    case = root / "tests/cases/sizing_small.toml"
+    render.main(project_copy, case)
+    netlist = xschem_netlist(project_copy / "xschem/midvbe_pnp8.sch", tmp_path / "net",
+                             tmp_path / "home")
+    pnp8_checks(netlist, case)
+    with pytest.raises(AssertionError):
+        pnp8_checks(netlist, root / "design/sizing.toml")
 
 
 def rarray_checks(netlist: str, sizing_file):

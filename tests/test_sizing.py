@@ -1,5 +1,6 @@
-"""The reader of design/sizing.toml and `python -m midvbe render`: a missing file, a missing key
-and a garbled value each fail with the file, the key and the reason, and nothing is written."""
+# ----------------------------------------------------------------------------------------------
+# test_sizing.py: the sizing reader and render refuse bad input
+# ----------------------------------------------------------------------------------------------
 import pytest
 
 from midvbe import render
@@ -11,6 +12,7 @@ GOOD = """
 i_ua = 2.0
 [pnp]
 n = 8
+m1 = 4
 [rarray]
 w_um = 1.41
 l_um = 9.1
@@ -49,7 +51,7 @@ def test_good_case_reads(tmp_path):
 @pytest.mark.parametrize("text, says", [
     (None, "no such file"),
     (GOOD.replace("n_r2 = 20\n", ""), "[rarray] n_r2: missing"),
-    (GOOD.replace("[pnp]\nn = 8\n", ""), "[pnp] missing"),
+    (GOOD.replace("[pnp]\nn = 8\nm1 = 4\n", ""), "[pnp] missing"),
     (GOOD.replace("n_r1 = 2", 'n_r1 = "two"'), "[rarray] n_r1: 'two' is not a number"),
     (GOOD.replace("n_r1 = 2", "n_r1 = 2.5"), "[rarray] n_r1: 2.5 is not a whole number"),
     (GOOD.replace("n_r1 = 2", "n_r1 = true"), "[rarray] n_r1: True is not a number"),
@@ -58,6 +60,9 @@ def test_good_case_reads(tmp_path):
     (GOOD.replace("w_um = 1.41", "w_um = 1.4"), "not a width of the kit's res_xhigh_po"),
     (GOOD.replace("l_um = 9.1", "l_um = 9.105"), "off the 0.01 um grid"),
     (GOOD.replace("n = 8", "n = 8\nm = 1"), "[pnp] unknown key m"),
+    (GOOD.replace("m1 = 4\n", ""), "[pnp] m1: missing"),
+    (GOOD.replace("m1 = 4", "m1 = 3"), "[pnp] m1: 3 units of Q1; midvbe_pnp8 is drawn for 1, 2, 4, 8 only"),
+    (GOOD.replace("m1 = 4", "m1 = 6"), "[pnp] m1: 6 units of Q1"),
     (GOOD + "[extra]\nx = 1\n", "unknown section [extra]"),
     (GOOD.replace("n_r1 = 2", "n_r1 = = 2"), "not TOML"),
 ])
@@ -84,11 +89,11 @@ def test_committed_renders_are_current(root):
 
 # Each key's range, just inside and just past both ends: (key, least, greatest, step past).
 LIMITS = [
-    ("i_ua", 0.05, 50.0, 0.01), ("n", 8, 8, 1),
+    ("i_ua", 0.05, 50.0, 0.01), ("n", 8, 8, 1), ("m1", 1, 8, 1),
     ("l_um", 0.5, 500.0, 0.01), ("n_r1", 1, 200, 1), ("n_r2", 1, 2000, 1),
     ("n_r2x_low", 1, 2000, 1), ("n_tap", 32, 32, 1), ("n_shunt", 1, 64, 1),
 ]
-DEFAULTS = {"i_ua": "2.0", "n": "8", "l_um": "9.1", "n_r1": "2", "n_r2": "20",
+DEFAULTS = {"i_ua": "2.0", "n": "8", "m1": "4", "l_um": "9.1", "n_r1": "2", "n_r2": "20",
             "n_r2x_low": "19", "n_tap": "32", "n_shunt": "2"}
 
 

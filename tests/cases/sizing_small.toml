@@ -3,6 +3,7 @@
 i_ua = 1.0
 [pnp]
 n = 8
+m1 = 2
 [rarray]
 w_um = 0.69
 l_um = 12.5
