@@ -105,8 +105,8 @@ reading (section 3) has one row below. A row is closed only when its test or run
      - a single-unit Q1 spends the whole TC budget on its own XTI mismatch
      - high: tc_trimmed_mc fails
      - Q1 as m1 units (at least 4) and Q2 as 8 m1 units in one common centroid
-     - mismatch run of midvbe_pnp8 (40 draws), sigma of the non-PTAT part <= 100 uV; mctc
-     - open (issue of the 4:32 array)
+     - row pnpmm_nonptat on the extracted midvbe_pnp8 (40 samples, sigma of the non-PTAT part <= 100 uV); test_pnpmm_sigma_against_the_card in tests/test_benches.py (within 30 % of the card's IS and XTI terms); mctc
+     - array half closed: midvbe_pnp8 drawn as 4:32, pnpmm_nonptat met at 99.46 uV (85.1 uV over 300 samples) in the run of the report "The central cells after extraction", section 2; mctc open (step 7)
    * - Case 1
      - a dead start-up case hidden by the other case's figure
      - high: a fault passes
