@@ -50,14 +50,20 @@ class Device:
         return tuple(sorted({i for attempt in self.attempts for i in attempt}))
 
 
+# The core's unit currents at the plan's 2 uA a branch: Q2's 32 units, Q1's 4, and Q3 and Q4.
+CORE_CURRENTS_UA = (0.0625, 0.5, 2.0)
+
 DEVICES = (
-    Device("W3p40L3p40", (PLAN_CURRENTS_UA,),
-           "the plan's currents: 8 uA is 2.1 % of the card's IKF (386 uA), well below the knee"),
+    Device("W3p40L3p40", (CORE_CURRENTS_UA, PLAN_CURRENTS_UA),
+           "the unit currents of the core at 2 uA a branch (Q2's 32 units at 62.5 nA, Q1's 4 at"
+           " 0.5 uA, Q3 and Q4 at 2 uA), so that the sizer reads V_BE and beta where the core"
+           " works. A fit at the plan's 0.5, 2 and 8 uA (kept below as an attempt) reads V_BE"
+           " 0.57 mV high at 62.5 nA and VBE1 - VBE2 0.9 % high, about 4.7 mV at VREF"),
     Device("W0p68L0p68", ((0.04, 0.16, 0.64), (0.1, 0.4, 1.6), PLAN_CURRENTS_UA),
            "the card's IKF (33 uA) and RE (219 ohm) put the knee about a decade lower than the"
            " large device's, so currents scaled by the ratio of IKF (0.04 to 0.64 uA) and a"
-           " set between are tried beside the plan's; the set kept is the one whose worse"
-           " figure is the least fraction of its limit"),
+           " set between are tried beside the plan's; none meets both limits, and the set kept"
+           " is the one whose worse figure is the least fraction of its limit"),
 )
 
 # The unit of midvbe_rarray; the sizer counts R1 and R2 in this unit.
@@ -328,6 +334,14 @@ def fit_attempt(sweep: dict[float, dict[str, np.ndarray]], currents_ua) -> Attem
         dvdt_diff_uv_per_c=(fit.dvbe_dt(t_k, i_a) - numeric) * 1e6)
 
 
+def keep(attempts: list[Attempt]) -> Attempt:
+    """The first set of currents that meets both limits; if none does, the least share."""
+    for attempt in attempts:
+        if attempt.share <= 1.0:
+            return attempt
+    return min(attempts, key=lambda a: a.share)
+
+
 def fit_resistor(temps_c, r_ohm) -> dict[str, float]:
     """R(T) = r27 (1 + a1 (T - 27) + a2 (T - 27)^2), least squares over the sweep."""
     dt = np.asarray(temps_c) - 27.0
@@ -383,7 +397,7 @@ def fit_sweeps(folder: Path, devices=DEVICES) -> Outcome:
     for device in devices:
         sweep = read_pnp_sweep(folder / f"pnp_{device.name}.csv", device.currents_ua)
         attempts = [fit_attempt(sweep, currents) for currents in device.attempts]
-        kept = min(attempts, key=lambda a: a.share)
+        kept = keep(attempts)
         outcome.devices[device.name] = (device, kept, attempts)
         inner = slice(1, -1)
         outcome.beta[device.name] = {

@@ -174,10 +174,16 @@ def test_largest_pick_both_orders():
         fit.largest([0.1, float("nan")])
 
 
-def test_kept_attempt_is_the_least_share_both_orders():
-    good, poor = attempt_with(0.4, 5.0), attempt_with(0.3, 25.0)
-    assert min([good, poor], key=lambda a: a.share) is good
-    assert min([poor, good], key=lambda a: a.share) is good
+def test_kept_attempt_both_orders():
+    first, better = attempt_with(0.9, 9.0), attempt_with(0.2, 2.0)
+    assert fit.keep([first, better]) is first
+    assert fit.keep([better, first]) is better
+    # none meets both limits: the least share, in either order
+    poor, poorer = attempt_with(0.3, 21.9), attempt_with(0.5, 25.4)
+    assert fit.keep([poorer, poor]) is poor
+    assert fit.keep([poor, poorer]) is poor
+    # just past a limit is not a pass
+    assert fit.keep([attempt_with(1.01, 2.0), better]) is better
 
 
 def test_choice_both_ways(monkeypatch):

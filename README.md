@@ -70,30 +70,31 @@ are in the report "The central cells after extraction" (docs/reports/).
 
 `make fit` (`python -m midvbe fit`) sweeps V_BE of both pnp_05v5 devices from -45 to 130 C in 5 C
 steps at three collector currents each (tt), with the collector current held exactly by the bench
-and read back, and fits the lecture notes' form V_BE = eta V_T ln(I_C/I_S), I_S = b T^(4+m)
-exp(-Eg/kT) over -40 to 125 C. It checks dV_BE/dT at every fitted point against the closed form
-eta k/q [ln(I/I_S) - (Eg/kT + 4 + m)], with the centred difference of the sweep as the numeric
-side. It also records beta(T) of both devices and R(T) of one unit res_xhigh_po of midvbe_rarray
-(w = 1.41 um, l = 9.1 um), as ngspice simulates it, beside the card's tc1 and tc2. Everything goes
-into design/fit.toml, which is rewritten only when its numbers move. Its limits are 1 mV for the
-largest residual and 10 uV/C for the largest derivative difference. A miss fails `make fit` unless
-signoff/pending lists it with its best figure.
+and read back. The large device is fitted at the core's own unit currents, because the lecture's
+form with one eta drifts outside the currents it was fitted at. It then fits the lecture notes' form
+V_BE = eta V_T ln(I_C/I_S), I_S = b T^(4+m) exp(-Eg/kT) over -40 to 125 C. It checks dV_BE/dT at
+every fitted point against the closed form eta k/q [ln(I/I_S) - (Eg/kT + 4 + m)], with the centred
+difference of the sweep as the numeric side. It also records beta(T) of both devices and R(T) of one
+unit res_xhigh_po of midvbe_rarray (w = 1.41 um, l = 9.1 um), as ngspice simulates it, beside the
+card's tc1 and tc2. Everything goes into design/fit.toml, which is rewritten only when its numbers
+move. Its limits are 1 mV for the largest residual and 10 uV/C for the largest derivative
+difference. A miss fails `make fit` unless signoff/pending lists it with its best figure.
 
 The figures below come from the run that design/fit.toml names (`python -m midvbe fit`, ngspice-45,
 section tt, 2026-12-25).
 
 | figure | W3p40L3p40 (used by the sizer) | W0p68L0p68 |
 |---|---|---|
-| collector currents | 0.5, 2, 8 uA | 0.1, 0.4, 1.6 uA (its knee is a decade lower) |
-| eta (card's NF) | 1.01746 (1.0009) | 1.06118 (1.028) |
-| m (card's XTI - 4) | 1.4388 (1.0) | 1.1602 (-2.9) |
-| Eg (card's EG) | 1.09586 eV (1.125) | 1.05745 eV (1.2) |
-| largest residual, rms | 0.205 mV, 0.107 mV | 0.613 mV, 0.322 mV |
-| largest dV_BE/dT difference | 2.52 uV/C | 21.9 uV/C (missed, listed in signoff/pending) |
+| collector currents | 0.0625, 0.5, 2 uA (the core's unit currents) | 0.1, 0.4, 1.6 uA (its knee is a decade lower) |
+| eta (card's NF) | 1.01040 (1.0009) | 1.06118 (1.028) |
+| m (card's XTI - 4) | 1.5078 (1.0) | 1.1602 (-2.9) |
+| Eg (card's EG) | 1.10309 eV (1.125) | 1.05745 eV (1.2) |
+| largest residual, rms | 0.126 mV, 0.058 mV | 0.613 mV, 0.322 mV |
+| largest dV_BE/dT difference | 1.66 uV/C | 21.9 uV/C (missed, listed in signoff/pending) |
 | IS mismatch of one unit (card) | 0.216 % | 1.66 % |
 
 The fitted eta sits above the card's NF because the lecture's form has no term for the card's
 temperature terms of NF, for IKF or for the reverse Early voltage (VAR = 4.3 V), and the fit takes
-them up in eta, m and Eg. The unit resistor reads 13486.03 ohm at 27 C and moves by
-0.18 % over the range in ngspice. The card's coefficients (tc1 = -2.47e-3 /C, tc2 = 2.7e-6 /C2,
-Tnom 25 C) would move it by about 39 %.
+them up in eta, m and Eg. The unit resistor reads 13486.03 ohm at 27 C and moves by 0.18 % over the
+range in ngspice. The card's coefficients (tc1 = -2.47e-3 /C, tc2 = 2.7e-6 /C2, Tnom 25 C) would
+move it by about 39 %.
