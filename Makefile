@@ -18,9 +18,9 @@ NETLISTS   := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 LAYOUTS    := $(wildcard layout/*.tcl)
 GDS        := $(patsubst layout/%.tcl,build/gds/midvbe_%.gds,$(LAYOUTS))
 
-.PHONY: all install fit render netlist layout signoff test lock clean
+.PHONY: all install fit size render netlist layout signoff test lock clean
 
-all: install fit render netlist layout signoff
+all: install fit size render netlist layout signoff
 
 install: $(VENV)/.installed
 
@@ -35,18 +35,25 @@ $(VENV)/.installed: pyproject.toml
 fit: install
 	$(PY) -m midvbe fit
 
+# Sizer: design/sizing.toml, design/sizing.spice and design/predicted.csv from design/fit.toml,
+# each rewritten only when its numbers move. numpy's BLAS runs on one thread: its spinning threads
+# cost more than they give on the sizer's small matrices.
+size: install
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PY) -m midvbe size
+
 # The sizing's copies: xschem/midvbe_rarray.sch, design/sizing.spice, build/layout/sizing.tcl.
 # render needs only the standard library, so a fault's copy of the project builds without .venv.
 render:
 	$(PYTHON) -m midvbe render
 
 # xschem writes the top level's .subckt line as a comment unless top_is_subckt is set; it needs a
-# ~/.xschem folder, and runs started together want undo_type memory.
+# ~/.xschem folder, runs started together want undo_type memory, and the cells' own symbols are
+# found through xschem/ on the library path.
 netlist: render
 	mkdir -p build/netlist $(HOME)/.xschem
 	for sch in $(SCHEMATICS); do \
 	  cell=$$(basename $$sch .sch); \
-	  xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
 	    -o build/netlist -N $$cell.spice $$sch > build/netlist/$$cell.xschem.log 2>&1 || exit 1; \
 	  grep -q "^\.subckt $$cell " build/netlist/$$cell.spice || { echo "no .subckt $$cell in its netlist"; exit 1; }; \
 	done

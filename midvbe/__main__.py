@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------------------------
-# midvbe/__main__.py: python -m midvbe fit | render
+# midvbe/__main__.py: python -m midvbe fit | size | render
 # ----------------------------------------------------------------------------------------------
 import argparse
 import sys
@@ -17,6 +17,13 @@ def main(argv=None) -> int:
     p.add_argument("--out", type=Path, default=None, help="write here, not design/fit.toml")
     p.add_argument("--check", action="store_true",
                    help="compare with design/fit.toml and write nothing")
+    p = sub.add_parser("size", help="size the core from design/fit.toml into design/sizing.toml")
+    p.add_argument("--root", type=Path, default=Path("."))
+    p.add_argument("--i-ua", type=float, default=None, help="branch current to size around")
+    p.add_argument("--out", type=Path, default=None,
+                   help="write sizing.toml and predicted.csv here, not into design/")
+    p.add_argument("--check", action="store_true",
+                   help="compare with design/ and write nothing")
     p = sub.add_parser("render", help="fill templates/ with design/sizing.toml")
     p.add_argument("--root", type=Path, default=Path("."))
     p.add_argument("--sizing", type=Path, default=None)
@@ -26,6 +33,10 @@ def main(argv=None) -> int:
         # numpy, scipy and spicelib live in the virtualenv; render needs none of them
         from . import fit
         return fit.main(args.root.resolve(), args.out, args.check)
+
+    if args.command == "size":
+        from . import sizer
+        return sizer.main(args.root.resolve(), args.i_ua, args.out, args.check)
 
     try:
         for path in render.main(args.root, args.sizing):

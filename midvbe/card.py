@@ -111,3 +111,27 @@ def xhigh_po() -> dict[str, float]:
     except KeyError as err:
         raise CardError(f"card of res_xhigh_po: no {err.args[0]}") from None
 
+
+
+def xhigh_po_corners() -> dict[str, tuple[float, float]]:
+    """res_xhigh_po's sheet resistance and head factor at the nom, high and low res corners."""
+    out = {}
+    for corner in ("nom", "high", "low"):
+        text = _text(f"parameters_res_{corner}.spice")
+        values = []
+        for name in ("sw_sky130_fd_pr__res_xhigh_po_rs", "sw_poly_head_res"):
+            found = re.search(rf"\.param\s+{name}\s*=\s*\{{([^}}]*)\}}", text)
+            if not found:
+                raise CardError(f"parameters_res_{corner}.spice: no {name}")
+            values.append(_evaluate(found[1], {"corner_factor": 1.0}))
+        out[corner] = (values[0], values[1])
+    return out
+
+
+def vth_mismatch_mv_um(device: str) -> float:
+    """The card's threshold mismatch of a MOS device: sigma(delvto) x sqrt(W L), in mV um."""
+    name = f"sw_mm_vth0_{device}"
+    value = _globals().get(name)
+    if value is None:
+        raise CardError(f"models_global.spice: no {name}")
+    return value * 1e3

@@ -18,11 +18,14 @@ SPINIT = "sky130A/libs.tech/combined/spinit"
 SEED = 20261225
 
 # Lines of an ngspice log that void a run. Batch mode exits 0 after a failed measure or a
-# vector that was never made, so the log is read as well as the exit code.
+# vector that was never made, so the log is read as well as the exit code. A failed gmin or
+# source stepping is not one: ngspice goes on to its next method and says so if all fail.
 FAILURES = re.compile(
     r"\berror\b|\bfailed\b|not available|could not find|unknown subckt|unknown model"
     r"|no \.measure possible|singular matrix|timestep too small|simulation interrupted",
     re.IGNORECASE)
+STEPPING = re.compile(r"^\s*warning: (dynamic gmin|true gmin|source) stepping failed\s*$",
+                      re.IGNORECASE)
 
 
 class NgspiceError(RuntimeError):
@@ -73,7 +76,8 @@ def deck_text(title: str, body: str, section: str) -> str:
 
 
 def log_failures(text: str) -> list[str]:
-    return [line.strip() for line in text.splitlines() if FAILURES.search(line)]
+    return [line.strip() for line in text.splitlines()
+            if FAILURES.search(line) and not STEPPING.match(line)]
 
 
 def run(title: str, body: str, folder: Path, section: str = "tt", seed: int = SEED) -> Result:

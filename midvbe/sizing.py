@@ -29,11 +29,50 @@ KEYS: dict[str, dict[str, tuple[type, float, float]]] = {
         "n_tap": (int, 32, 32),
         "n_shunt": (int, 1, 64),
     },
+    "mirror": {
+        "w_um": (float, 0.42, 1000.0),
+        "l_um": (float, 0.5, 20.0),
+        "n_series": (int, 1, 16),
+        "master_w_um": (float, 0.42, 1000.0),
+        "tail_w_um": (float, 0.42, 1000.0),
+    },
+    "amp": {
+        "pair_w_um": (float, 0.42, 1000.0),
+        "pair_l_um": (float, 0.5, 20.0),
+        "pair_n": (int, 1, 64),
+        "load_w_um": (float, 0.42, 1000.0),
+        "load_l_um": (float, 0.5, 20.0),
+        "load_series": (int, 1, 16),
+        "stage2_w_um": (float, 0.42, 1000.0),
+    },
 }
+
+# Tables the sizer writes for the record; render and the layouts read none of them.
+RECORD = ("run", "planning", "predicted", "budget")
 
 
 class SizingError(Exception):
     """design/sizing.toml is missing, garbled or out of range."""
+
+
+@dataclass(frozen=True)
+class Mirror:
+    w_um: float
+    l_um: float
+    n_series: int
+    master_w_um: float
+    tail_w_um: float
+
+
+@dataclass(frozen=True)
+class Amp:
+    pair_w_um: float
+    pair_l_um: float
+    pair_n: int
+    load_w_um: float
+    load_l_um: float
+    load_series: int
+    stage2_w_um: float
 
 
 @dataclass(frozen=True)
@@ -48,6 +87,8 @@ class Sizing:
     n_r2x_low: int
     n_tap: int
     n_shunt: int
+    mirror: Mirror
+    amp: Amp
 
     @property
     def res_model(self) -> str:
@@ -125,7 +166,7 @@ def load(path: str | Path = "design/sizing.toml") -> Sizing:
             raise SizingError(f"{path}: [{section}] unknown key {unknown[0]}")
         for key, (kind, lo, hi) in keys.items():
             got[f"{section}.{key}"] = _value(path, section, key, table, kind, lo, hi)
-    unknown = sorted(set(data) - set(KEYS))
+    unknown = sorted(set(data) - set(KEYS) - set(RECORD))
     if unknown:
         raise SizingError(f"{path}: unknown section [{unknown[0]}]")
     w = got["rarray.w_um"]
@@ -142,4 +183,6 @@ def load(path: str | Path = "design/sizing.toml") -> Sizing:
     return Sizing(i_ua=got["bias.i_ua"], n_pnp=got["pnp.n"], m1=m1, w_um=w, l_um=l_um,
                   n_r1=got["rarray.n_r1"], n_r2=got["rarray.n_r2"],
                   n_r2x_low=got["rarray.n_r2x_low"], n_tap=got["rarray.n_tap"],
-                  n_shunt=got["rarray.n_shunt"])
+                  n_shunt=got["rarray.n_shunt"],
+                  mirror=Mirror(**{k: got[f"mirror.{k}"] for k in KEYS["mirror"]}),
+                  amp=Amp(**{k: got[f"amp.{k}"] for k in KEYS["amp"]}))

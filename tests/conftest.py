@@ -22,7 +22,8 @@ def xschem_netlist(sch: Path, out: Path, home: Path) -> str:
     run = subprocess.run(
         ["xschem", "-n", "-s", "-q", "-x", "--rcfile",
          str(PDK_ROOT / "sky130A/libs.tech/xschem/xschemrc"),
-         "--tcl", "set top_is_subckt 1; set undo_type memory",
+         "--tcl", f"set top_is_subckt 1; set undo_type memory;"
+                  f" append XSCHEM_LIBRARY_PATH :{sch.parent.resolve()}",
          "-o", str(out), "-N", f"{cell}.spice", str(sch)],
         capture_output=True, text=True, env=os.environ | {"HOME": str(home)})
     netlist = out / f"{cell}.spice"

@@ -119,7 +119,9 @@ def test_pnpmm_sigma_against_the_card(root, tmp_path):
     mean = sum(draws) / len(draws)
     sigma = math.sqrt(sum((d - mean) ** 2 for d in draws) / (len(draws) - 1))
     hand = nonptat_sigma_by_hand(s.m1)
-    # about 85 uV for m1 = 4; without the square root of the unit counts it would read 40 uV
-    assert 80 < hand < 90
+    # about 85 uV for m1 = 4 and 60 uV for m1 = 8; without the square root of the unit counts
+    # they would read 40 and 20 uV
+    assert 80 < nonptat_sigma_by_hand(4) < 90
+    assert hand == pytest.approx(nonptat_sigma_by_hand(4) * math.sqrt(4 / s.m1), rel=1e-6)
     print(f"pnpmm sigma {sigma:.1f} uV, hand {hand:.1f} uV")
     assert sigma == pytest.approx(hand, rel=0.30)

@@ -15,10 +15,17 @@ from midvbe import card, fit, ngspice
 from conftest import listed_miss
 
 KNOWN = fit.PnpFit(eta=1.0175, m=1.44, eg_ev=1.096, ln_b=-28.36)
+PAIR = (1.0147, -0.0061, 0.0123)
 DEVICE = fit.Device("W3p40L3p40", (fit.PLAN_CURRENTS_UA,), "synthetic")
 
 
 # ---- synthetic sweeps -------------------------------------------------------------------------
+
+def pair_dv(t_c, coefficients=PAIR):
+    u = 300.15 / (t_c + fit.KELVIN) - 1
+    eta = coefficients[0] + coefficients[1] * u + coefficients[2] * u ** 2
+    return eta * fit.thermal_voltage(t_c + fit.KELVIN) * math.log(8)
+
 
 def write_sweeps(folder, params=KNOWN, bump_mv=0.0, devices=(DEVICE,)):
     """Sweep files of the fit's form, with a bump (mV, largest at 125 C, 8 uA) if asked."""
@@ -31,6 +38,10 @@ def write_sweeps(folder, params=KNOWN, bump_mv=0.0, devices=(DEVICE,)):
                 v += bump_mv * 1e-3 * (i_ua / 8.0) * max(0.0, (t - 100) / 25) ** 2
                 rows.append((t, i_ua, v, i_ua * 1e-6, i_ua * 1e-7))
         fit._write_csv(folder / f"pnp_{device.name}.csv", fit.PNP_COLUMNS, rows)
+        if device.name == fit.PAIR_DEVICE:
+            fit._write_csv(folder / f"pair_{device.name}.csv", fit.PAIR_COLUMNS,
+                           [(t, i_ua, pair_dv(t)) for i_ua in fit.PAIR_LEVELS_UA
+                            for t in fit.FIT_TEMPS_C])
     fit._write_csv(folder / "res_xhigh_po.csv", fit.RES_COLUMNS,
                    [(t, 13486.0 * (1 - 1e-7 * (t - 27) ** 2)) for t in fit.FIT_TEMPS_C])
 
@@ -316,3 +327,49 @@ def test_fitted_resistor_against_a_second_run(root, tmp_path):
     for t, r in zip(temps, second):
         # the unit moves 0.1 % over the range, so 0.01 % sees a swapped or missing T term
         assert fitted(t) == pytest.approx(r, rel=1e-4), t
+
+
+# ---- eta of the pair --------------------------------------------------------------------------
+
+def test_pair_fit_recovers_its_coefficients():
+    temps = np.array(fit.FIT_TEMPS_C)
+    got = fit.fit_pair(temps, [pair_dv(t) for t in temps])
+    assert (got["e0"], got["e1"], got["e2"]) == pytest.approx(PAIR, abs=1e-9)
+    assert got["residual_max_uv"] < 1e-6
+
+
+def test_pair_fit_against_hand_value_at_27c():
+    """At 27 C, u = 0: VBE1 - VBE2 = e0 V_T ln 8, V_T = 25.865 mV by hand."""
+    temps = np.array(fit.FIT_TEMPS_C)
+    got = fit.fit_pair(temps, [pair_dv(t) for t in temps])
+    assert got["e0"] * 25.865e-3 * math.log(8) == pytest.approx(pair_dv(27.0), rel=1e-4)
+
+
+def test_pair_fit_written_to_the_fit_file(project):
+    code, out = run_fit(project)
+    assert code == 0
+    pair = tomllib.loads(out.read_text())["pnp"]["W3p40L3p40"]["pair"]
+    assert pair["levels_ua"] == list(fit.PAIR_LEVELS_UA)
+    assert pair["e0"] == pytest.approx([PAIR[0]] * 3, abs=1e-6)
+
+
+def test_missing_pair_sweep_fails(project, capsys):
+    (project / "build/fit/pair_W3p40L3p40.csv").unlink()
+    code, out = run_fit(project)
+    assert code == 1 and not out.exists()
+    assert "pair_W3p40L3p40.csv" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("edit, says", [
+    (lambda rows: [r for r in rows if not r.startswith("-40,0.25,")], "pair at 0.25 uA"),
+    (lambda rows: [r.replace(",0.0", ",-0.0") if r.startswith("25,0.5,") else r for r in rows],
+     "not positive"),
+    (lambda rows: rows[:5] + ["27,0.5,abc"] + rows[5:], "27,0.5,abc"),
+])
+def test_broken_pair_sweep_fails(project, capsys, edit, says):
+    path = project / "build/fit/pair_W3p40L3p40.csv"
+    rows = path.read_text().splitlines()
+    path.write_text("\n".join(edit(rows)) + "\n")
+    code, out = run_fit(project)
+    assert code == 1 and not out.exists()
+    assert says in capsys.readouterr().err

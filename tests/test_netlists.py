@@ -48,7 +48,8 @@ def pnp8_checks(netlist: str, sizing_file) -> None:
 def test_pnp8_has_the_units_of_the_sizing(root, tmp_path):
     netlist = xschem_netlist(root / "xschem/midvbe_pnp8.sch", tmp_path / "net", tmp_path / "home")
     pnp8_checks(netlist, root / "design/sizing.toml")
-    assert load(root / "design/sizing.toml").m1 == 4
+    # the sizer chooses m1 from the mismatch budget, at least 4 units (DR-15)
+    assert load(root / "design/sizing.toml").m1 in (4, 8)
 
 
 def test_pnp8_follows_another_sizing(root, project_copy, tmp_path):

@@ -50,6 +50,8 @@ def test_log_lines_that_void_a_run(line):
 
 def test_clean_log_has_no_failure():
     clean = ("Note: Compatibility modes selected: hs a\nCircuit: divider op\n"
+             "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
+             "Note: Transient op finished successfully\n"
              "option SCALE: Scale is set to 1e-06 for instance and model parameters\n"
              "binary raw file \"divider.raw\"\nNo. of Data Rows : 34\n")
     assert ngspice.log_failures(clean) == []
