@@ -62,8 +62,9 @@ def _grid(table: dict[str, list[float]], key: str, path: Path) -> None:
     if len(temps) != count:
         raise BenchError(f"{path}: {len(temps)} temperatures, not {count}")
     for index, t_c in enumerate(temps):
-        if abs(t_c - (RANGE_C[0] + index * STEP_C)) > 1e-6:
-            raise BenchError(f"{path}: temperature {t_c} where {RANGE_C[0] + index * STEP_C} belongs")
+        want = RANGE_C[0] + index * STEP_C
+        if abs(t_c - want) > 1e-6:
+            raise BenchError(f"{path}: temperature {t_c} where {want} belongs")
 
 
 def read_simulated(path: Path) -> dict[str, list[float]]:
@@ -97,7 +98,8 @@ def read_simulated(path: Path) -> dict[str, list[float]]:
 
 
 def read_predicted(path: Path) -> dict[str, list[float]]:
-    table = _rows(path, ("temp_c", "vref_v", "dvref_uv_per_c", "vr_ptat_v", "dvr_ptat_uv_per_c"), ",")
+    columns = ("temp_c", "vref_v", "dvref_uv_per_c", "vr_ptat_v", "dvr_ptat_uv_per_c")
+    table = _rows(path, columns, ",")
     _grid(table, "temp_c", path)
     return table
 

@@ -21,8 +21,8 @@ reading (section 3) has one row below. A row is closed only when its test or run
      - the sizer's alpha is taken from the card, while ngspice applies no tc1/tc2 to res_xhigh_po: sizer_tz misses by about 31 C
      - high: a binding row fails
      - the fit sweeps a unit resistor and the PNP's beta in ngspice; the model evaluates alpha at each T; the card's case is predicted beside it
-     - fit half: tests/test_fit.py, test_fitted_resistor_against_a_second_run (the fitted R(T) against .op runs at -40, 27 and 125 C) and test_card_alpha_against_hand_values (1.56, 1.74, 1.99); sizer half: row sizer_dvdt <= 20 uV/C at tt
-     - fit half closed by those tests in `make test`; sizer half open (step 3)
+     - fit half: tests/test_fit.py, test_fitted_resistor_against_a_second_run (the fitted R(T) against .op runs at -40, 27 and 125 C) and test_card_alpha_against_hand_values (1.56, 1.74, 1.99); sizer half: row sizer_dvdt <= 20 uV/C at tt, and tests/test_model.py, test_alpha_is_not_one
+     - closed on the schematic: sizer_dvdt met at 13.5 uV/C on midvbe_bgr's schematic (section 4); held open for the layout (step 7) in signoff/pending
    * - DR-2
      - with the start-up device removed VREF sits near 0 V and t99 reads 0: the row passes a dead core
      - high: a fault passes
@@ -40,7 +40,7 @@ reading (section 3) has one row below. A row is closed only when its test or run
      - high: a fault passes
      - range from the measured spread; the fault changes the drawn ratio only; a second entry fails sizer_vref_bgr
      - faults ratio_plus_10pct and ratio_plus_10pct_untrimmed caught; the faulted tc prints code 0
-     - open (steps 4 and 5)
+     - untrimmed half closed on the schematic: ratio_plus_10pct_untrimmed caught by sizer_vref_bgr at +51.7 mV (section 4); its layout half and ratio_plus_10pct open (steps 4, 5 and 7)
    * - DR-5
      - a trim target equal to the sizer's prediction spends the sizer rows' margin again: 32.5 to 40.5 ppm/C
      - high: a binding row fails
@@ -58,13 +58,13 @@ reading (section 3) has one row below. A row is closed only when its test or run
      - high: the loop loses regulation
      - a second stage whose output reaches VDD - VSG
      - benches print va_vb_mv at tt, ff_hot_5v0, fs_cold_5v0; a goal holds it within 1 mV
-     - open (step 4)
+     - first figure: the sizer bench reads 0.0057 mV at tt over -40..125 C (section 4); the goal at the three corners open (step 4)
    * - DR-8
      - at ss_cold_2v4 VBE + VSG leave 0.24 V for a tail that needs 0.25 V
      - high: the tail leaves saturation
      - a wide weak-inversion input pair in its own n-well
      - benches print the tail's VSD; a goal holds it >= 0.35 V at ss_cold_2v4
-     - open (step 4)
+     - first figure: the sizer bench reads 1.48 V at tt, its least over -40..125 C (section 4); the goal at ss_cold_2v4 open (step 4)
    * - DR-9
      - the tap switches lose their gate drive at ss_cold_2v4
      - high: trim codes stop moving VREF
@@ -82,13 +82,13 @@ reading (section 3) has one row below. A row is closed only when its test or run
      - high: a binding row fails
      - the sizer evaluates Iq at every corner, <= 22 uA at ff_hot_5v0
      - iq at the five corners; the sizer's ff_hot prediction within 10 % of the bench
-     - open (steps 3 and 4)
+     - sizer half closed: 10.65 uA predicted at ff_hot_5v0 in design/sizing.toml, the limit held by ``midvbe size`` and tests/test_sizer.py (22.0 passes, 22.01 fails, worst corner picked in both orders); the iq bench open (step 4)
    * - DR-12
      - a Miller op-amp driving the mirror gates cannot give 45 dB at 1 kHz and a stable loop
      - high: a binding row fails
      - the second stage sinks from a diode-connected master at VDD; dominant pole at the first stage
      - psrr and the loop bench at the five corners; own row phase margin >= 55 degrees
-     - open (step 4)
+     - fix drawn in midvbe_amp and midvbe_mirror's schematics (section 4); psrr and the loop bench open (step 4)
    * - DR-13
      - the op-amp takes about 52 us to charge its own input pair at ss_cold_2v4
      - high: a binding row fails
@@ -100,13 +100,13 @@ reading (section 3) has one row below. A row is closed only when its test or run
      - medium: spends the TC budget
      - mirror sigma(dI/I) <= 0.15 % a leg; the sizer predicts the T^-1.19 term
      - mctc at 40 and 500 samples; the sizer's predicted sigma against the mctc spread
-     - open (steps 3 and 7)
+     - sizer half closed: mirror 0.113 % a leg and its T^-1.19 term in the sizer's prediction (27.7 ppm/C worst of 40, design/sizing.toml); tests/test_sizer.py holds the PNP part of the prediction against a 40-draw ngspice run; mctc open (step 7)
    * - DR-15
      - a single-unit Q1 spends the whole TC budget on its own XTI mismatch
      - high: tc_trimmed_mc fails
      - Q1 as m1 units (at least 4) and Q2 as 8 m1 units in one common centroid
      - row pnpmm_nonptat on the extracted midvbe_pnp8 (40 samples, sigma of the non-PTAT part <= 100 uV); test_pnpmm_sigma_against_the_card in tests/test_benches.py (within 30 % of the card's IS and XTI terms); mctc
-     - array half closed: midvbe_pnp8 drawn as 4:32, pnpmm_nonptat met at 99.46 uV (85.1 uV over 300 samples) in the run of the report "The central cells after extraction", section 2; mctc open (step 7)
+     - array half closed: midvbe_pnp8 drawn as 4:32, pnpmm_nonptat met at 99.46 uV (85.1 uV over 300 samples) in the run of the report "The central cells after extraction", section 2; the sizer now chooses m1 = 8 (section 4, and that report's section 3); mctc open (step 7)
    * - Case 1
      - a dead start-up case hidden by the other case's figure
      - high: a fault passes
@@ -205,3 +205,64 @@ senses va can take the core as running when PD falls and leave it off, and both 
 begin from 0 V, so the row would pass. Rule for the core and its bench: PD pulls va, vb and
 VR_PTAT to VSS; a third start-up case settles the core, raises PD briefly, lowers it, and times
 t99 from PD's fall against the same limit. Nothing was simulated: the core does not exist yet.
+
+4. The sizer (step 3)
+---------------------
+
+``make size`` writes design/sizing.toml from the model of section 2's fit, and render draws
+midvbe_mirror, midvbe_amp, midvbe_start, midvbe_trimsel and midvbe_bgr from it. The sizer bench,
+benches/sizer.spice with its post script benches/sizer.py, runs midvbe_bgr's schematic at code 16
+and tt and prints the five sizer rows, va_vb_mv and the op-amp tail's least VSD. Run: ``signoff
+sim signoff/bandgap.toml sizer --schematic`` on commit effc8fa, 2026-12-25: tz_err_c -4.12,
+vref_err_mv -1.93, tz_ptat_err_c -3.73, vref_ptat_err_mv -1.81, dvdt_err_uv_per_c 13.5, va_vb_mv
+0.0057, tail_vsd_v 1.48. Fault ratio_plus_10pct_untrimmed read vref_err_mv +51.7 in ``signoff run
+signoff/bandgap.toml --only faults`` on the working tree of the same day.
+
+The work found the cases below. Each has a row in the table that follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 24 12 22 24 18
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - S-1
+     - a ``.dc temp`` sweep of midvbe_bgr falls back to gmin stepping at some steps, and there the kit's res_xhigh_po body (a resistor whose value is an expression of its own voltage) can leave a node near -7e7 V in a solution that ngspice accepts: VREF read 0.90 V at -35 C, and dvdt 32462 uV/C
+     - high: a bench figure is garbage
+     - one operating point a temperature from a .nodeset near the regulated state, reltol 1e-6; the post script refuses the sweep when |va - vb| passes 1 mV at any point
+     - tests/test_sizer_bench.py, test_a_point_that_does_not_regulate_refuses_the_sweep (0.99 mV passes, 1.01 mV fails); the sizer bench above
+     - closed
+   * - S-2
+     - junction leakage of the tap switches at R2''s taps takes current from the string at 125 C: VREF's slope 20 uV/C below the model at 120 C with 1 um switch NMOS
+     - medium: spends the sizer_dvdt margin and the hot end of tc_trimmed
+     - switch NMOS at the kit's least width (0.42 um): about 8.5 uV/C at 120 C; wider PMOS of the gate (2 to 3 um) moved it by under 1 uV/C
+     - the sizer bench above (13.5 uV/C worst, at 120 C)
+     - open: the hot end of tc_trimmed at ff_hot_5v0 and sf_hot_2v4 is to be read by the tc bench (step 4)
+   * - S-3
+     - M3 and M4 run at a VSD 0.6 V above M1's and M2's; the mirror's output conductance sets their current about 0.3 % low, which the model leaves out
+     - low: -1.9 mV and about -5 uV/C against the prediction, inside the rows
+     - none yet: the trim removes the offset; a cascode or the ratio in the model is a choice for step 4
+     - the sizer bench above (vref_err_mv -1.93, vref_ptat_err_mv -1.81, slope error -4.6 to -5.2 uV/C from -35 to 90 C)
+     - open, inside the limits
+   * - S-4
+     - the resistor array's mirror-symmetric row centres one odd group only; the sizer's first counts (R1 3, R2' 27 + 32 parallel 7) made ``make layout`` fail
+     - high: the layout cannot be built
+     - the sizer keeps at most one odd count among R1, R2, R2''s lower part and its shunt
+     - tests/test_sizer.py, test_array_row_takes_one_odd_group and test_committed_sizing_is_drawable; ``make layout`` in CI
+     - closed
+   * - S-5
+     - with drawable counts the trim step of m1 = 4 grew to 0.351 %, and the predicted worst of 40 trimmed TCs to 30.3 ppm/C
+     - medium: tc_trimmed_mc at risk
+     - the sizer takes m1 = 8 (23.1 ppm/C with the PNPs alone, 27.7 ppm/C with every term)
+     - design/sizing.toml's budget; pnpmm_nonptat and dvbe_pnp8 on the 8:64 cell in CI
+     - closed for the sizer; tc_trimmed_mc open (step 6)
+   * - S-6
+     - the sizer bench's zero-TC search counted a zero that falls exactly on a grid point twice
+     - medium: a figure goes unmeasured
+     - a zero on a grid point and a sign change between points are counted apart
+     - tests/test_sizer_bench.py, test_zero_tc_on_and_between_grid_points
+     - closed

@@ -197,14 +197,19 @@ def _on_grid(path: Path, temps, grid, what: str) -> np.ndarray:
     return order
 
 
+def _at_level(path: Path, rows, i_ua: float, grid, what: str) -> np.ndarray:
+    """The rows of one current (column 1), in the order of the temperature grid."""
+    mine = [r for r in rows if math.isclose(r[1], i_ua, rel_tol=1e-9)]
+    order = _on_grid(path, [r[0] for r in mine], grid, what)
+    return np.array(mine)[order]
+
+
 def read_pnp_sweep(path: Path, currents_ua) -> dict[float, dict[str, np.ndarray]]:
     """Set current -> temp_c, vbe_v, ic_a, ib_a over SWEEP_TEMPS_C, from one sweep file."""
     rows = _read_csv(path, PNP_COLUMNS)
     out = {}
     for i_ua in currents_ua:
-        mine = [r for r in rows if math.isclose(r[1], i_ua, rel_tol=1e-9)]
-        order = _on_grid(path, [r[0] for r in mine], SWEEP_TEMPS_C, f"{i_ua:g} uA")
-        data = np.array(mine)[order]
+        data = _at_level(path, rows, i_ua, SWEEP_TEMPS_C, f"{i_ua:g} uA")
         out[i_ua] = {"temp_c": data[:, 0], "vbe_v": data[:, 2], "ic_a": data[:, 3],
                      "ib_a": data[:, 4]}
         if np.any(data[:, 3] <= 0) or np.any(data[:, 4] <= 0):
@@ -403,9 +408,7 @@ def read_pair_sweep(path: Path) -> dict[float, tuple[np.ndarray, np.ndarray]]:
     rows = _read_csv(path, PAIR_COLUMNS)
     out = {}
     for i_ua in PAIR_LEVELS_UA:
-        mine = [r for r in rows if math.isclose(r[1], i_ua, rel_tol=1e-9)]
-        order = _on_grid(path, [r[0] for r in mine], FIT_TEMPS_C, f"pair at {i_ua:g} uA")
-        data = np.array(mine)[order]
+        data = _at_level(path, rows, i_ua, FIT_TEMPS_C, f"pair at {i_ua:g} uA")
         if np.any(data[:, 2] <= 0):
             raise FitError(f"{path}: pair at {i_ua:g} uA: VBE1 - VBE2 is not positive")
         out[i_ua] = (data[:, 0], data[:, 2])
@@ -498,7 +501,7 @@ def choose(outcome: Outcome) -> tuple[str, str]:
         f" {fits[small].residual_max_mv:.3g} mV and {fits[small].dvdt_max_uv_per_c:.3g} uV/C")
 
 
-def _number(x: float) -> str:
+def toml_number(x: float) -> str:
     x = float(x)
     if not math.isfinite(x):
         raise FitError(f"a figure is not finite: {x}")
@@ -507,10 +510,10 @@ def _number(x: float) -> str:
 
 
 def _array(values) -> str:
-    return "[" + ", ".join(_number(v) for v in values) + "]"
+    return "[" + ", ".join(toml_number(v) for v in values) + "]"
 
 
-def _table(title: str, rows: list[tuple[str, str]], comment: str = "") -> list[str]:
+def toml_table(title: str, rows: list[tuple[str, str]], comment: str = "") -> list[str]:
     width = max(len(k) for k, _ in rows)
     out = [""] + ([f"# {comment}"] if comment else []) + [f"[{title}]"]
     return out + [f"{k:<{width}} = {v}" for k, v in rows]
@@ -523,16 +526,16 @@ def _text(value: str) -> str:
 def render(outcome: Outcome, run: dict[str, str]) -> str:
     device, reason = choose(outcome)
     lines = [HEADER]
-    lines += _table("run", [
+    lines += toml_table("run", [
         ("command", _text("python -m midvbe fit")), ("ngspice", _text(run["ngspice"])),
         ("library", _text("$PDK_ROOT/" + ngspice.LIBRARY)), ("section", _text(SECTION)),
         ("date", _text(run["date"])), ("seed", str(ngspice.SEED)),
         ("temps_c", _array(FIT_TEMPS_C)),
         ("form", _text("V_BE = eta V_T ln(I_C/I_S), I_S = b T^(4+m) exp(-Eg/kT), T in K")),
     ])
-    lines += _table("limits", [("residual_max_mv", _number(RESIDUAL_LIMIT_MV)),
-                               ("dvdt_diff_max_uv_per_c", _number(DVDT_LIMIT_UV_PER_C))])
-    lines += _table("choice", [("device", _text(device)), ("reason", _text(reason))],
+    lines += toml_table("limits", [("residual_max_mv", toml_number(RESIDUAL_LIMIT_MV)),
+                               ("dvdt_diff_max_uv_per_c", toml_number(DVDT_LIMIT_UV_PER_C))])
+    lines += toml_table("choice", [("device", _text(device)), ("reason", _text(reason))],
                     "the device that the sizer uses")
     for name, (dev, kept, attempts) in outcome.devices.items():
         fit = kept.fit
@@ -541,28 +544,29 @@ def render(outcome: Outcome, run: dict[str, str]) -> str:
         status = {
             "residual": "met" if within(kept.residual_max_mv, RESIDUAL_LIMIT_MV) else "missed",
             "dvdt": "met" if within(kept.dvdt_max_uv_per_c, DVDT_LIMIT_UV_PER_C) else "missed"}
-        lines += _table(f"pnp.{name}", [
+        lines += toml_table(f"pnp.{name}", [
             ("model", _text(dev.model)),
             ("currents_ua", _array(kept.currents_ua)),
             ("currents_why", _text(dev.why)),
-            ("eta", _number(fit.eta)), ("m", _number(fit.m)), ("eg_ev", _number(fit.eg_ev)),
-            ("b", _number(fit.b)), ("ln_b", _number(fit.ln_b)),
+            ("eta", toml_number(fit.eta)), ("m", toml_number(fit.m)),
+            ("eg_ev", toml_number(fit.eg_ev)),
+            ("b", toml_number(fit.b)), ("ln_b", toml_number(fit.ln_b)),
             ("b_unit", _text("A / K^(4+m)")),
             ("solver", _text("scipy least_squares (lm), converged")),
-            ("residual_rms_mv", _number(kept.residual_rms_mv)),
-            ("residual_max_mv", _number(kept.residual_max_mv)),
+            ("residual_rms_mv", toml_number(kept.residual_rms_mv)),
+            ("residual_max_mv", toml_number(kept.residual_max_mv)),
             ("residual_max_at", _text(kept.at(i_res))),
             ("residual", _text(status["residual"])),
-            ("dvdt_diff_max_uv_per_c", _number(kept.dvdt_max_uv_per_c)),
+            ("dvdt_diff_max_uv_per_c", toml_number(kept.dvdt_max_uv_per_c)),
             ("dvdt_diff_max_at", _text(kept.at(i_dvdt))),
             ("dvdt", _text(status["dvdt"])),
         ])
         values = card.pnp(name)
-        lines += _table(f"pnp.{name}.card", [(k, _number(v)) for k, v in values.items()],
+        lines += toml_table(f"pnp.{name}.card", [(k, toml_number(v)) for k, v in values.items()],
                         "the kit's model card at tt, for comparison (mm_is_sigma: one unit)")
         if name in outcome.pair:
             pair = outcome.pair[name]
-            lines += _table(f"pnp.{name}.pair", [
+            lines += toml_table(f"pnp.{name}.pair", [
                 ("levels_ua", _array(PAIR_LEVELS_UA)),
                 *[(k, _array([pair[i][k] for i in PAIR_LEVELS_UA]))
                   for k in ("e0", "e1", "e2")],
@@ -572,31 +576,31 @@ def render(outcome: Outcome, run: dict[str, str]) -> str:
                " into an eighth of it (Q1's unit current at 27 C),"
                " eta_pair = e0 + e1 u + e2 u^2, u = 300.15 K / T - 1")
         betas = outcome.beta[name]
-        lines += _table(f"pnp.{name}.beta", [
+        lines += toml_table(f"pnp.{name}.beta", [
             (current_key(i), _array(b)) for i, b in betas.items()],
             "beta = I_C / I_B at temps_c, one list a collector current")
         for i, b in betas.items():
             coef = fit_beta(FIT_TEMPS_C, b)
-            lines += _table(f"pnp.{name}.beta_fit.{current_key(i)}",
-                            [(k, _number(v)) for k, v in coef.items()],
+            lines += toml_table(f"pnp.{name}.beta_fit.{current_key(i)}",
+                            [(k, toml_number(v)) for k, v in coef.items()],
                             "ln beta = c0 + c1 x + c2 x^2, x = ln(T / 300.15 K)")
         for attempt in attempts:
             lines += ["", f"[[pnp.{name}.attempts]]"]
             lines += [f"currents_ua            = {_array(attempt.currents_ua)}",
-                      f"eta                    = {_number(attempt.fit.eta)}",
-                      f"residual_max_mv        = {_number(attempt.residual_max_mv)}",
-                      f"dvdt_diff_max_uv_per_c = {_number(attempt.dvdt_max_uv_per_c)}"]
+                      f"eta                    = {toml_number(attempt.fit.eta)}",
+                      f"residual_max_mv        = {toml_number(attempt.residual_max_mv)}",
+                      f"dvdt_diff_max_uv_per_c = {toml_number(attempt.dvdt_max_uv_per_c)}"]
     rfit = fit_resistor(outcome.resistor_t, outcome.resistor_r)
-    lines += _table("resistor", [
-        ("model", _text(RESISTOR_MODEL)), ("w_um", _number(RESISTOR_W_UM)),
-        ("l_um", _number(RESISTOR_L_UM)), ("current_ua", _number(RESISTOR_I_UA)),
-        ("foot_v", _number(RESISTOR_FOOT_V)),
+    lines += toml_table("resistor", [
+        ("model", _text(RESISTOR_MODEL)), ("w_um", toml_number(RESISTOR_W_UM)),
+        ("l_um", toml_number(RESISTOR_L_UM)), ("current_ua", toml_number(RESISTOR_I_UA)),
+        ("foot_v", toml_number(RESISTOR_FOOT_V)),
         ("r_ohm", _array(outcome.resistor_r)),
-        *[(k, _number(v)) for k, v in rfit.items()],
+        *[(k, toml_number(v)) for k, v in rfit.items()],
     ], "one unit of midvbe_rarray as ngspice simulates it: r_ohm at temps_c, and"
        " R(T) = r27 (1 + a1 (T - 27) + a2 (T - 27)^2)")
     rcard = card.xhigh_po()
-    lines += _table("resistor.card", [(k, _number(v)) for k, v in rcard.items()],
+    lines += toml_table("resistor.card", [(k, toml_number(v)) for k, v in rcard.items()],
                     "the model card's coefficients of the body, which ngspice 45 does not apply")
     return "\n".join(lines) + "\n"
 

@@ -127,7 +127,7 @@ def test_committed_sizing_is_drawable(root):
 # ---- the committed predictions ------------------------------------------------------------------
 
 def test_predicted_csv_matches_the_sizing(root, predicted):
-    rows = np.genfromtxt(root / "design/predicted.csv", delimiter=",", names=True)
+    rows = np.genfromtxt(root / "design/predicted.csv", delimiter=",", names=True, skip_header=1)
     assert rows["temp_c"][0] == -40 and rows["temp_c"][-1] == 125 and len(rows) == 34
     at = list(rows["temp_c"]).index(25.0)
     vref_27 = np.interp(27.0, rows["temp_c"], rows["vref_v"])

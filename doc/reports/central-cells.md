@@ -110,3 +110,42 @@ signoff/bandgap.toml --only drc,lvs` were run, with the results below.
 
 DRC passed in each. These runs are not part of CI, where tests/test_pnp8_place.py places every m1
 in tclsh and in Magic and checks the counts and the centroids.
+
+## 3. The array as 8:64, chosen by the sizer
+
+The sizer (step 3) writes m1 into design/sizing.toml. With the resistor counts that the array's
+row can centre, the trim step of m1 = 4 grew to 0.351 % and the sizer's predicted worst of 40
+trimmed TCs to 30.3 ppm/C, over the 30 ppm/C of tc_trimmed_mc, so it took m1 = 8: Q1 as the middle
+2x4 of a 6x12 core and Q2 as the 64 units around it (design review, section 4, S-5). The cell and
+its benches are unchanged; the bench currents follow the sizing's i_ua (1.348 uA).
+
+Run: `signoff run signoff/bandgap.toml` on the working tree of commit effc8fa, 2026-12-25
+(signoff 1.6c, ngspice-45, Magic 8.3.629, xschem 3.4.7), spec/values.csv of that run. The
+layout and netlists of that run are those of the commit.
+
+| check | midvbe_pnp8 (m1 = 8) |
+|---|---|
+| drc (KLayout deck and Magic's full rules) | no violation |
+| lvs | 128 devices and 5 ports match |
+| pex | 116.49 fF of wiring (parasitics "c") |
+| area (signoff's figure) | 5503.4 um2 (drawn 104.04 x 52.52 um) |
+| fault pnp_shorted | caught by lvs ("the ports E2 and VSS are shorted") |
+
+The rows on the extracted cell, at the five locked corners, are given below (dvbe_pnp8 in %).
+
+| row | limit | tt | ss_cold_2v4 | ff_hot_5v0 | sf_hot_2v4 | fs_cold_5v0 |
+|---|---|---|---|---|---|---|
+| dvbe_pnp8: VBE1 - VBE2 against eta V_T ln 8 | +-2 | 1.372 | 1.667 | 1.266 | 1.226 | 1.697 |
+
+dvbe rose by about 0.14 % at tt against the 4:32 cell, for the reason given in section 2: each
+of the 64 Q2 units now carries under 17 nA of the bench's 1 uA. The cold corners keep 0.3 % of
+margin.
+
+The mismatch row is given below with the runs beside it. The hand value scales as 1/sqrt(m1)
+from section 2's: 84.7 uV x sqrt(4/8) = 59.9 uV.
+
+| run | samples | sigma of the non-PTAT part |
+|---|---|---|
+| the run above, extracted (the row pnpmm_nonptat, at most 100 uV) | 40 | 61.03 uV |
+| tests/test_benches.py, plain ngspice at tt_mm, 40 draws by `reset` (seed 20261225), working tree of the same day | 40 | 64.2 uV |
+| by hand from the card's mm_is on IS and XTI | | 59.9 uV |
