@@ -22,7 +22,7 @@ reading (section 3) has one row below. A row is closed only when its test or run
      - high: a binding row fails
      - the fit sweeps a unit resistor and the PNP's beta in ngspice; the model evaluates alpha at each T; the card's case is predicted beside it
      - fit half: tests/test_fit.py, test_fitted_resistor_against_a_second_run (the fitted R(T) against .op runs at -40, 27 and 125 C) and test_card_alpha_against_hand_values (1.56, 1.74, 1.99); sizer half: row sizer_dvdt <= 20 uV/C at tt, and tests/test_model.py, test_alpha_is_not_one
-     - closed on the schematic: sizer_dvdt met at 13.5 uV/C on midvbe_bgr's schematic (section 4); held open for the layout (step 7) in signoff/pending
+     - closed on the schematic: sizer_dvdt met at 8.2 uV/C on midvbe_bgr's schematic (section 4); held open for the layout (step 7) in signoff/pending
    * - DR-2
      - with the start-up device removed VREF sits near 0 V and t99 reads 0: the row passes a dead core
      - high: a fault passes
@@ -100,7 +100,7 @@ reading (section 3) has one row below. A row is closed only when its test or run
      - medium: spends the TC budget
      - mirror sigma(dI/I) <= 0.15 % a leg; the sizer predicts the T^-1.19 term
      - mctc at 40 and 500 samples; the sizer's predicted sigma against the mctc spread
-     - sizer half closed: mirror 0.113 % a leg and its T^-1.19 term in the sizer's prediction (27.7 ppm/C worst of 40, design/sizing.toml); tests/test_sizer.py holds the PNP part of the prediction against a 40-draw ngspice run; mctc open (step 7)
+     - sizer half closed: mirror 0.113 % a leg and its T^-1.19 term in the sizer's prediction (worst of 40: 28.5 ppm/C median, 30.3 ppm/C at the 90th percentile, design/sizing.toml); tests/test_sizer.py holds the PNP part of the prediction against a 40-draw ngspice run; mctc open (step 7)
    * - DR-15
      - a single-unit Q1 spends the whole TC budget on its own XTI mismatch
      - high: tc_trimmed_mc fails
@@ -213,10 +213,13 @@ t99 from PD's fall against the same limit. Nothing was simulated: the core does 
 midvbe_mirror, midvbe_amp, midvbe_start, midvbe_trimsel and midvbe_bgr from it. The sizer bench,
 benches/sizer.spice with its post script benches/sizer.py, runs midvbe_bgr's schematic at code 16
 and tt and prints the five sizer rows, va_vb_mv and the op-amp tail's least VSD. Run: ``signoff
-sim signoff/bandgap.toml sizer --schematic`` on commit effc8fa, 2026-12-25: tz_err_c -4.12,
-vref_err_mv -1.93, tz_ptat_err_c -3.73, vref_ptat_err_mv -1.81, dvdt_err_uv_per_c 13.5, va_vb_mv
-0.0057, tail_vsd_v 1.48. Fault ratio_plus_10pct_untrimmed read vref_err_mv +51.7 in ``signoff run
-signoff/bandgap.toml --only faults`` on the working tree of the same day.
+sim signoff/bandgap.toml sizer --schematic`` on the working tree of 2026-12-25 that was committed
+with this section: tz_err_c +0.29, vref_err_mv -0.12, tz_ptat_err_c +0.34, vref_ptat_err_mv -0.17,
+dvdt_err_uv_per_c 8.2, va_vb_mv 0.0057, tail_vsd_v 1.48. Before the model took in the mirror's
+legs (S-3), the same schematic read -4.12, -1.93, -3.73, -1.81 and 13.5 (``.ci/run`` on a clean
+clone of commit 20ab15d). Fault ratio_plus_10pct_untrimmed read vref_err_mv +51.7 in ``signoff
+run signoff/bandgap.toml --only faults`` on the working tree of the same day, against the
+predictions of that time.
 
 The work found the cases below. Each has a row in the table that follows.
 
@@ -239,15 +242,15 @@ The work found the cases below. Each has a row in the table that follows.
    * - S-2
      - junction leakage of the tap switches at R2''s taps takes current from the string at 125 C: VREF's slope 20 uV/C below the model at 120 C with 1 um switch NMOS
      - medium: spends the sizer_dvdt margin and the hot end of tc_trimmed
-     - switch NMOS at the kit's least width (0.42 um): about 8.5 uV/C at 120 C; wider PMOS of the gate (2 to 3 um) moved it by under 1 uV/C
-     - the sizer bench above (13.5 uV/C worst, at 120 C)
+     - switch NMOS at the kit's least width (0.42 um): 8.2 uV/C at 120 C; wider PMOS of the gate (2 to 3 um) moved it by under 1 uV/C
+     - the sizer bench above (8.2 uV/C worst, at 120 C; VR_PTAT, with no switches, within 1.7 uV/C)
      - open: the hot end of tc_trimmed at ff_hot_5v0 and sf_hot_2v4 is to be read by the tc bench (step 4)
    * - S-3
-     - M3 and M4 run at a VSD 0.6 V above M1's and M2's; the mirror's output conductance sets their current about 0.3 % low, which the model leaves out
+     - M3 and M4 run at a VSD 0.6 V above M1's and M2's; the mirror's output conductance sets their current about 0.3 % low, which the first model left out
      - low: -1.9 mV and about -5 uV/C against the prediction, inside the rows
-     - none yet: the trim removes the offset; a cascode or the ratio in the model is a choice for step 4
-     - the sizer bench above (vref_err_mv -1.93, vref_ptat_err_mv -1.81, slope error -4.6 to -5.2 uV/C from -35 to 90 C)
-     - open, inside the limits
+     - the sizer reads M3 and M4 against M2 from an ngspice run of the chosen stack at the model's drain voltages, and the model carries the ratio at each T (-0.287 % and -0.319 % at 27 C)
+     - tests/test_sizer.py, test_mirror_ratio_against_the_mirror_cell (midvbe_mirror's schematic reads -0.2873 % and -0.3191 %); tests/test_model.py, test_mirror_ratio_by_hand; the sizer bench above (-0.12 mV, +0.29 C)
+     - closed
    * - S-4
      - the resistor array's mirror-symmetric row centres one odd group only; the sizer's first counts (R1 3, R2' 27 + 32 parallel 7) made ``make layout`` fail
      - high: the layout cannot be built
@@ -255,11 +258,11 @@ The work found the cases below. Each has a row in the table that follows.
      - tests/test_sizer.py, test_array_row_takes_one_odd_group and test_committed_sizing_is_drawable; ``make layout`` in CI
      - closed
    * - S-5
-     - with drawable counts the trim step of m1 = 4 grew to 0.351 %, and the predicted worst of 40 trimmed TCs to 30.3 ppm/C
+     - with drawable counts the trim step grew to 0.350 %; the predicted worst of 40 trimmed TCs of m1 = 4 reads 32.7 ppm/C at the 90th percentile of sets (29.4 median), and tc_trimmed_mc asks 30 ppm/C of every one of its 40 samples
      - medium: tc_trimmed_mc at risk
-     - the sizer takes m1 = 8 (23.1 ppm/C with the PNPs alone, 27.7 ppm/C with every term)
+     - the sizer chooses m1 by the 90th percentile and takes m1 = 8: 30.3 ppm/C (28.5 median; 23.1 with the PNPs alone); the op-amp's offset is the largest term left
      - design/sizing.toml's budget; pnpmm_nonptat and dvbe_pnp8 on the 8:64 cell in CI
-     - closed for the sizer; tc_trimmed_mc open (step 6)
+     - open: 30.3 ppm/C is over the limit at the 90th percentile; tc_trimmed_mc is judged in step 6
    * - S-6
      - the sizer bench's zero-TC search counted a zero that falls exactly on a grid point twice
      - medium: a figure goes unmeasured

@@ -31,6 +31,8 @@ RESISTOR_KEYS = ("r27_ohm", "a1_per_c", "a2_per_c2")
 CARD_KEYS = ("tc1", "tc2", "tnom_c")
 BETA_KEYS = ("c0", "c1", "c2")
 PAIR_KEYS = ("e0", "e1", "e2")
+LEGS = ("plain", "ptat", "ref")
+IDEAL_MIRROR = ((1.0,), (1.0,))
 
 
 class ModelError(ValueError):
@@ -194,12 +196,15 @@ def unit_resistance(fit: Fit, card: bool = False):
 @dataclass
 class Core:
     """The core at one sizing: emitter ratio n, Q1 as m1 units, R1 as n_r1 units of the fit's
-    resistor, and the unit currents at 27 C at which beta is read."""
+    resistor, and the unit currents at 27 C at which beta is read. `mirror` gives the current
+    of M3 (leg "ptat") and of M4 (leg "ref") over M2's, each a polynomial in T - 300.15 K (lowest
+    order first); leg "plain" is the branch current itself."""
     fit: Fit
     n: int
     m1: int
     n_r1: int
     card: bool = False
+    mirror: tuple[tuple[float, ...], tuple[float, ...]] = IDEAL_MIRROR
 
     def __post_init__(self):
         f = self.fit
@@ -220,8 +225,17 @@ class Core:
         ln_is = f.ln_b + (4 + f.m) * sp.log(T) - f.eg_ev / vt
         self.vbe3 = f.eta * vt * (sp.log(self.alpha3 * self.i_e) - ln_is)
 
+        # each leg's V_BE at its current I r(T), and its resistor's voltage k times dv r(T)
+        x = T - T27
+        self.ratios = {"plain": sp.Integer(1)}
+        for leg, coefficients in zip(LEGS[1:], self.mirror):
+            self.ratios[leg] = sum(c * x ** j for j, c in enumerate(coefficients))
+        parts = {}
+        for leg, ratio in self.ratios.items():
+            parts[f"vbe_{leg}"] = self.vbe3 + f.eta * vt * sp.log(ratio)
+            parts[f"dv_{leg}"] = self.dv * ratio
+
         # sympy derivatives once; an output k times R1 is a sum of these
-        parts = {"vbe": self.vbe3, "dv": self.dv}
         self._f = {}
         for name, e in parts.items():
             d1 = sp.diff(e, T)
@@ -230,29 +244,32 @@ class Core:
                 self._f[name, order] = sp.lambdify(T, expr, "numpy")
         self._f["i_e"] = sp.lambdify(T, self.i_e, "numpy")
 
-    def output(self, k: float):
+    def output(self, k: float, leg: str = "ref"):
         """V_R(T) of a branch whose resistor is k times R1, as a sympy expression: VR_PTAT
-        (k = n_r2 / n_r1) and VREF (k = R2' to the tap over R1); Q3 and Q4 are single units
-        at I_E."""
-        return self.vbe3 + k * self.dv
+        (leg "ptat", k = n_r2 / n_r1) and VREF (leg "ref", k = R2' to the tap over R1); Q3 and
+        Q4 are single units."""
+        ratio = self.ratios[leg]
+        return self.vbe3 + self.fit.eta * self.vt * sp.log(ratio) + k * self.dv * ratio
 
     def _at(self, name: str, order: int, t_c):
         return self._f[name, order](np.asarray(t_c, dtype=float) + KELVIN)
 
-    def functions(self, k: float):
-        """V_R, dV_R/dT and d2V_R/dT2 of output(k) as numpy functions of temperature in C."""
+    def functions(self, k: float, leg: str = "ref"):
+        """V_R, dV_R/dT and d2V_R/dT2 of output(k, leg) as numpy functions of temperature in C."""
+        vbe, dv = f"vbe_{leg}", f"dv_{leg}"
         return tuple(
-            (lambda t_c, order=order: self._at("vbe", order, t_c) + k * self._at("dv", order, t_c))
+            (lambda t_c, order=order: self._at(vbe, order, t_c) + k * self._at(dv, order, t_c))
             for order in range(3))
 
     def current(self, t_c) -> np.ndarray:
         return self._f["i_e"](np.asarray(t_c, dtype=float) + KELVIN)
 
-    def parts_at(self, t_c: float) -> tuple[float, float, float, float]:
-        """V_BE3, the PTAT voltage and their derivatives at one temperature: K for zero TC
-        there is -dV_BE/dT over the PTAT voltage's derivative."""
-        return (float(self._at("vbe", 0, t_c)), float(self._at("dv", 0, t_c)),
-                float(self._at("vbe", 1, t_c)), float(self._at("dv", 1, t_c)))
+    def parts_at(self, t_c: float, leg: str = "ref") -> tuple[float, float, float, float]:
+        """V_BE, the PTAT voltage of one leg and their derivatives at one temperature: K for
+        zero TC there is -dV_BE/dT over the PTAT voltage's derivative."""
+        vbe, dv = f"vbe_{leg}", f"dv_{leg}"
+        return (float(self._at(vbe, 0, t_c)), float(self._at(dv, 0, t_c)),
+                float(self._at(vbe, 1, t_c)), float(self._at(dv, 1, t_c)))
 
 
 def zero_tc(derivative, lo_c: float = RANGE_C[0], hi_c: float = RANGE_C[1],

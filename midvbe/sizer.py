@@ -5,6 +5,7 @@ from __future__ import annotations
 
 import csv
 import datetime
+import functools
 import io
 import json
 import math
@@ -254,6 +255,20 @@ def characterise(folder: Path, i_a: float, tail_a: float, fingers: int) -> Devic
         pair_vsg_by_t=3.3 - run["v(gpaira)"][at])
 
 
+_CHARACTERISED: list[tuple[float, float, int, Devices]] = []
+
+
+def characterised(folder: Path, i_a: float, tail_a: float, fingers: int) -> Devices:
+    """characterise(), run again only when the branch current moves by more than 1 % from a
+    run already made with the same tail and fingers: the m1 choices differ by about 0.1 %."""
+    for i_done, tail_done, fingers_done, devices in _CHARACTERISED:
+        if tail_done == tail_a and fingers_done == fingers and abs(i_a / i_done - 1) <= 0.01:
+            return devices
+    devices = characterise(folder, i_a, tail_a, fingers)
+    _CHARACTERISED.append((i_a, tail_a, fingers, devices))
+    return devices
+
+
 @dataclass
 class Loop:
     mirror_series: int
@@ -355,8 +370,8 @@ def trimmed_tc(core: model.Core, n_r1: int, trim: Trim, target_v: float, m1: int
     rng = np.random.default_rng(seed)
     t = TEMPS_C
     i27 = int(np.flatnonzero(np.isclose(t, 25.0))[0])
-    vbe = core._at("vbe", 0, t)
-    dv = core._at("dv", 0, t)
+    vbe = core._at("vbe_ref", 0, t)
+    dv = core._at("dv_ref", 0, t)
     vt = model.K_B * (t + model.KELVIN) / model.Q_E
     shape = nonptat_unit(t, xti, nf)
     mirror = ((t + model.KELVIN) / model.T27) ** MIRROR_SLOPE
@@ -419,6 +434,7 @@ class Design:
     loop: Loop | None
     worst_tc: dict[str, float] = field(default_factory=dict)
     core: model.Core | None = None
+    mirror: tuple = model.IDEAL_MIRROR
 
 
 def box_optimal(core: model.Core, k_lo: float, k_hi: float) -> tuple[float, float]:
@@ -432,10 +448,17 @@ def box_optimal(core: model.Core, k_lo: float, k_hi: float) -> tuple[float, floa
     return float(best), tc(best)
 
 
+@functools.lru_cache(maxsize=None)
+def core_of(fit: model.Fit, m1: int, n_r1: int, card: bool = False,
+            mirror=model.IDEAL_MIRROR) -> model.Core:
+    """One model a sizing: sympy's derivatives and lambdify take most of a second."""
+    return model.Core(fit, N_EMITTER, m1, n_r1, card, mirror)
+
+
 def supply_current(fit: model.Fit, n_r1: int, m1: int, corner: Corner) -> float:
     """Branch currents and the op-amp's at one corner, in uA: PTAT at the corner's temperature,
     through R1 moved by the corner's res factor; start-up current is not counted here."""
-    core = model.Core(fit, N_EMITTER, m1, n_r1)
+    core = core_of(fit, m1, n_r1)
     scale = resistor_scale(corner.res, fit.unit_w_um, fit.unit_l_um)
     i = float(core.current(corner.temp_c)) / scale
     ratio = i / float(core.current(27.0))
@@ -444,14 +467,16 @@ def supply_current(fit: model.Fit, n_r1: int, m1: int, corner: Corner) -> float:
 
 def size(fit: model.Fit, root: Path, i_target_ua: float | None = None,
          work: Path | None = None, loop: bool = True) -> Design:
+    """m1: the first choice whose worst of 40 trimmed TCs stays within tc_trimmed_mc in 90 % of
+    sets of 40 (the row asks it of every sample of one set), else the one nearest to it."""
     corner_list = corners(root)
     designs = []
     for m1 in M1_CHOICES:
         design = size_at(fit, m1, corner_list, i_target_ua, work, loop)
-        if design.worst_tc.get("all", 0.0) <= TC_LIMIT_PPM:
+        if design.worst_tc.get("all_p90", 0.0) <= TC_LIMIT_PPM:
             return design
         designs.append(design)
-    return min(designs, key=lambda d: d.worst_tc["all"])
+    return min(designs, key=lambda d: d.worst_tc["all_p90"])
 
 
 I_RANGE_UA = (1.25, 3.0)         # branch currents the search may take, around I_TARGET_UA
@@ -460,7 +485,7 @@ I_RANGE_UA = (1.25, 3.0)         # branch currents the search may take, around I
 def r1_units(fit: model.Fit, m1: int, i_target_ua: float | None) -> list[int]:
     """R1 in units of the fit's resistor: the one nearest a given current, or every count whose
     current lies in I_RANGE_UA."""
-    dv27 = model.Core(fit, N_EMITTER, m1, 1).parts_at(27.0)[1]
+    dv27 = core_of(fit, m1, 1).parts_at(27.0, "plain")[1]
     if i_target_ua is not None:
         return [max(1, round(dv27 / (i_target_ua * 1e-6 * fit.r27_ohm)))]
     lo, hi = I_RANGE_UA
@@ -488,17 +513,18 @@ class Strings:
     t0_ptat_c: float
 
 
-def strings(fit: model.Fit, m1: int, n_r1: int) -> Strings | None:
+def strings(fit: model.Fit, m1: int, n_r1: int, mirror=model.IDEAL_MIRROR) -> Strings | None:
     """R2 and R2' in whole units for one R1, or None where they are not drawable."""
-    core = model.Core(fit, N_EMITTER, m1, n_r1)
-    vbe, dv, dvbe, ddv = core.parts_at(27.0)
-    k_star = -dvbe / ddv
-    n_r2 = max(1, round(k_star * n_r1))
+    core = core_of(fit, m1, n_r1, mirror=mirror)
+    _, _, dvbe, ddv = core.parts_at(27.0, "ptat")
+    n_r2 = max(1, round(-dvbe / ddv * n_r1))
     if not drawable(n_r1, n_r2, N_TAP):
         return None
+    _, _, dvbe, ddv = core.parts_at(27.0, "ref")
+    k_star = -dvbe / ddv
     target_k, target_tc = box_optimal(core, k_star - 1.0, k_star + 1.0)
     target_v = float(core.functions(target_k)[0](27.0))
-    silicon = model.Core(fit, N_EMITTER, m1, n_r1, card=True)
+    silicon = core_of(fit, m1, n_r1, card=True, mirror=mirror)
     s_vbe, s_dv, s_dvbe, s_ddv = silicon.parts_at(27.0)
     silicon_k, _ = box_optimal(silicon, -s_dvbe / s_ddv - 1.5, -s_dvbe / s_ddv + 1.5)
     silicon_target = float(silicon.functions(silicon_k)[0](27.0))
@@ -509,14 +535,37 @@ def strings(fit: model.Fit, m1: int, n_r1: int) -> Strings | None:
     k16 = r2x_units(trim.n_low, trim.n_shunt, 16) / n_r1
     return Strings(core, silicon, n_r1, n_r2, trim, k_star, k16, target_k, target_tc, target_v,
                    silicon_k, silicon_target, _zero_or_edge(core.functions(k16)[1]),
-                   _zero_or_edge(core.functions(n_r2 / n_r1)[1]))
+                   _zero_or_edge(core.functions(n_r2 / n_r1, "ptat")[1]))
 
 
 def size_at(fit: model.Fit, m1: int, corner_list: list[Corner], i_target_ua: float | None,
             work: Path | None, loop: bool) -> Design:
+    """The strings with an ideal mirror; with `loop`, the mirror and op-amp for that current,
+    then the strings again with the mirror's M3 and M4 ratios in the model."""
+    design = design_of(fit, m1, corner_list, i_target_ua, model.IDEAL_MIRROR)
+    if not loop:
+        return design
+    work = work or Path("build/size")
+    a_p, a_n = mismatch_coefficient("pfet"), mismatch_coefficient("nfet")
+    fingers = pair_fingers(a_p)
+    devices = characterised(work, design.i_ua * 1e-6, TAIL_UA * 1e-6, fingers)
+    # va: Q1's m1 units at I, one m1-th of Q3's current each
+    temps = np.array(HEADROOM_TEMPS_C)
+    vt = model.K_B * (temps + model.KELVIN) / model.Q_E
+    va = design.core._at("vbe_plain", 0, temps) - fit.eta * vt * math.log(m1)
+    sized = size_loop(devices, design.i_ua, a_p, a_n, va)
+    mirror = mirror_ratios(work, design, sized)
+    design = design_of(fit, m1, corner_list, i_target_ua, mirror)
+    design.loop = sized
+    design.worst_tc = predicted_spread(design)
+    return design
+
+
+def design_of(fit: model.Fit, m1: int, corner_list: list[Corner], i_target_ua: float | None,
+              mirror) -> Design:
     # R1: of the counts near the current, the one that leaves VR_PTAT's zero TC nearest 27 C once
     # R2 is whole units (that branch has no trim), then VREF's at code 16; R2' must be drawable
-    options = [strings(fit, m1, n) for n in r1_units(fit, m1, i_target_ua)]
+    options = [strings(fit, m1, n, mirror) for n in r1_units(fit, m1, i_target_ua)]
     options = [o for o in options if o is not None]
     if not options:
         raise SizerError("no R1 near the current gives R2 and R2' that the array's row can"
@@ -524,36 +573,79 @@ def size_at(fit: model.Fit, m1: int, corner_list: list[Corner], i_target_ua: flo
     best = min(options, key=lambda o: (round(abs(o.t0_ptat_c - 27.0), 6),
                                        round(abs(o.t0_c - 27.0), 6), o.n_r1))
     core, silicon, n_r1, n_r2, trim = best.core, best.silicon, best.n_r1, best.n_r2, best.trim
-    k_star, k_ptat, k16 = best.k_star, n_r2 / n_r1, best.k16
-    target_k, target_tc, target_v = best.target_k, best.target_tc, best.target_v
-    silicon_k, silicon_target = best.silicon_k, best.silicon_target
+    k_ptat, k16 = n_r2 / n_r1, best.k16
     v16, d16, _ = core.functions(k16)
-    vp, dp, _ = core.functions(k_ptat)
-    iq = {c.name: supply_current(fit, n_r1, m1, c) for c in corner_list}
-
-    design = Design(
+    vp, dp, _ = core.functions(k_ptat, "ptat")
+    return Design(
         fit=fit, m1=m1, n_r1=n_r1, n_r2=n_r2, trim=trim,
-        i_ua=float(core.current(27.0)) * 1e6, k_star=k_star, k16=k16, k_ptat=k_ptat,
+        i_ua=float(core.current(27.0)) * 1e6, k_star=best.k_star, k16=k16, k_ptat=k_ptat,
         t0_c=model.zero_tc(d16), t0_ptat_c=model.zero_tc(dp),
         vref_v=float(v16(27.0)), vr_ptat_v=float(vp(27.0)),
-        target_v=target_v, target_k=target_k, target_tc_ppm=target_tc,
+        target_v=best.target_v, target_k=best.target_k, target_tc_ppm=best.target_tc,
         untrimmed_tc_ppm=model.box_tc_ppm(v16(TEMPS_C)),
         silicon_t0_c=_zero_or_edge(silicon.functions(k16)[1]),
-        silicon_target_v=silicon_target, silicon_k=silicon_k,
-        iq_ua=iq, loop=None, core=core)
+        silicon_target_v=best.silicon_target, silicon_k=best.silicon_k,
+        iq_ua={c.name: supply_current(fit, n_r1, m1, c) for c in corner_list},
+        loop=None, core=core, mirror=mirror)
 
-    if loop:
-        work = work or Path("build/size")
-        a_p, a_n = mismatch_coefficient("pfet"), mismatch_coefficient("nfet")
-        fingers = pair_fingers(a_p)
-        devices = characterise(work, design.i_ua * 1e-6, TAIL_UA * 1e-6, fingers)
-        # va: Q1's m1 units at I, one m1-th of Q3's current each
-        temps = np.array(HEADROOM_TEMPS_C)
-        vt = model.K_B * (temps + model.KELVIN) / model.Q_E
-        va = core._at("vbe", 0, temps) - fit.eta * vt * math.log(m1)
-        design.loop = size_loop(devices, design.i_ua, a_p, a_n, va)
-        design.worst_tc = predicted_spread(design)
-    return design
+
+# ---- the mirror's legs against M2 ---------------------------------------------------------------
+
+
+def _poly(values, temps_c=TEMPS_C) -> tuple[float, float, float]:
+    """A quadratic in T - 27 C through a curve given over the sweep, lowest order first."""
+    c2, c1, c0 = np.polyfit(np.asarray(temps_c) - 27.0, np.asarray(values, dtype=float), 2)
+    return float(c0), float(c1), float(c2)
+
+
+def _expression(coefficients) -> str:
+    c0, c1, c2 = coefficients
+    return f"{c0:.9g} + {c1:.9g} * (temper - 27) + {c2:.9g} * (temper - 27) ^ 2"
+
+
+def mirror_deck(series: int, w_um: float, current, drains: dict[str, tuple]) -> str:
+    """The chosen stack as a diode at the branch current I(T), and one leg for each named drain
+    voltage V(T) on the diode's gate, each through an ammeter."""
+    model_name = "sky130_fd_pr__pfet_g5v0d10v5"
+    lines = ["vdd vdd 0 3.3", f"bi g 0 i = {_expression(current)}"]
+
+    def stack(tag, drain):
+        nodes = ["vdd"] + [f"n{tag}_{j}" for j in range(1, series)] + [drain]
+        for j in range(series):
+            lines.append(f"xm{tag}_{j} {nodes[j + 1]} g {nodes[j]} vdd {model_name}"
+                         f" w={w_um:g} l={MIRROR_L_UM:g}")
+
+    stack("d", "g")
+    for name, volts in drains.items():
+        stack(name, f"x{name}")
+        lines.append(f"vm{name} x{name} d{name} 0")
+        lines.append(f"b{name} d{name} 0 v = {_expression(volts)}")
+    lines.append(".save " + " ".join(f"i(vm{name})" for name in drains))
+    lines.append(".dc temp -40 125 1")
+    return "\n".join(lines)
+
+
+def mirror_ratios(folder: Path, design: Design, sized: Loop) -> tuple[tuple[float, ...], ...]:
+    """M3's and M4's current over M2's against T, from one ngspice run of the chosen stack with
+    each drain where the model puts it: M2 at va (= vb), M3 at VR_PTAT, M4 at the top of R2'."""
+    core = design.core
+    vt = model.K_B * (TEMPS_C + model.KELVIN) / model.Q_E
+    va = core._at("vbe_plain", 0, TEMPS_C) - design.fit.eta * vt * math.log(design.m1)
+    k_top = r2x_units(design.trim.n_low, design.trim.n_shunt, N_TAP) / design.n_r1
+    drains = {"2": _poly(va), "3": _poly(core.functions(design.k_ptat, "ptat")[0](TEMPS_C)),
+              "4": _poly(core.functions(k_top)[0](TEMPS_C))}
+    deck = mirror_deck(sized.mirror_series, sized.mirror_w_um, _poly(core.current(TEMPS_C)),
+                       drains)
+    run = ngspice.run("mirror legs", deck, folder / "mirror")
+    temps = run["temp-sweep"]
+    at = [int(np.argmin(np.abs(temps - t))) for t in HEADROOM_TEMPS_C]
+    ratios = []
+    for leg in ("3", "4"):
+        ratio = run[f"i(vm{leg})"][at] / run["i(vm2)"][at]
+        if not np.all(np.abs(ratio - 1) < 0.05):
+            raise SizerError(f"mirror legs: M{leg} over M2 reads {ratio}, not within 5 % of 1")
+        ratios.append(_poly(ratio, HEADROOM_TEMPS_C))
+    return tuple(ratios)
 
 
 def _zero_or_edge(derivative) -> float:
@@ -629,10 +721,12 @@ def sizing_toml(d: Design, run: dict[str, str]) -> str:
     rows += [(f"iq_ua_{name}", _n(v)) for name, v in d.iq_ua.items()]
     worst, worst_ua = worst_supply(d.iq_ua)
     rows += [("iq_worst_corner", json.dumps(worst)), ("iq_worst_ua", _n(worst_ua))]
+    rows += [(f"mirror_m{leg}_pct", _n((ratio[0] - 1) * 100)) for leg, ratio in zip("34", d.mirror)]
     lines += _table("predicted", rows,
                     "from the model at tt (t0: zero-TC temperature at code 16; k: R2' to TAP16 over"
                     " R1); silicon_*: a prediction for silicon with the card's resistor TC,"
-                    " never a simulated figure")
+                    " never a simulated figure; mirror_m3_pct, mirror_m4_pct: M3's and M4's"
+                    " current against M2's at 27 C, which the model takes at each T")
     if d.loop:
         lp = d.loop
         lines += _table("budget", [
@@ -662,7 +756,7 @@ def sizing_spice(d: Design, sizing_text: str) -> str:
         except SizingError as err:
             raise SizerError(f"the sizing this run made does not read back: {err}") from None
     v16, d16, _ = d.core.functions(d.k16)
-    vp, dp, _ = d.core.functions(d.k_ptat)
+    vp, dp, _ = d.core.functions(d.k_ptat, "ptat")
 
     def table(f):
         return ", ".join(f"{t:g}, {float(f(t)) * 1e6:.4f}" for t in TEMPS_C)
@@ -680,7 +774,7 @@ def sizing_spice(d: Design, sizing_text: str) -> str:
 
 def predicted_csv(d: Design) -> str:
     v16, d16, _ = d.core.functions(d.k16)
-    vp, dp, _ = d.core.functions(d.k_ptat)
+    vp, dp, _ = d.core.functions(d.k_ptat, "ptat")
     out = io.StringIO()
     out.write(HEADER + "\n")
     writer = csv.writer(out, lineterminator="\n")
@@ -698,6 +792,8 @@ def report(d: Design) -> None:
     print(f"VREF at code 16: K = {d.k16:.4f} (R2' = {d.trim.n_low} + 32 || {d.trim.n_shunt} units),"
           f" T0 {d.t0_c:.2f} C (rounding moves it {d.t0_c - 27:+.2f} C), {d.vref_v:.5f} V,"
           f" untrimmed {d.untrimmed_tc_ppm:.1f} ppm/C")
+    print(f"mirror: M3 and M4 against M2 at 27 C, {(d.mirror[0][0] - 1) * 100:+.3f} % and"
+          f" {(d.mirror[1][0] - 1) * 100:+.3f} % (from their drain voltages, in the model)")
     print(f"trim target {d.target_v:.5f} V (box optimum {d.target_tc_ppm:.2f} ppm/C); silicon"
           f" target {d.silicon_target_v:.5f} V, silicon T0 at code 16 {d.silicon_t0_c:.1f} C"
           " (a prediction with the card's resistor TC)")

@@ -146,3 +146,30 @@ def test_bad_fit_file_fails_and_writes_nothing(tmp_path, capsys, request, edit, 
     assert says in said and str(fit_path) in said
     assert sorted(p.name for p in (root / "design").iterdir()) == before
     assert not out.exists() or not any(out.iterdir())
+
+
+# ---- the mirror's legs ------------------------------------------------------------------------
+
+def test_mirror_ratio_by_hand(fit):
+    """M3 0.3 % low: VR_PTAT moves by eta V_T ln(0.997) + K dv (0.997 - 1) at 27 C."""
+    ideal_core = model.Core(fit, 8, 4, 3)
+    low = model.Core(fit, 8, 4, 3, mirror=((0.997,), (1.0,)))
+    k = 10.0
+    vbe, dv, _, _ = ideal_core.parts_at(27.0, "ptat")
+    hand = fit.eta * K_OVER_Q * 300.15 * math.log(0.997) + k * dv * (0.997 - 1)
+    shift = low.functions(k, "ptat")[0](27.0) - ideal_core.functions(k, "ptat")[0](27.0)
+    assert float(shift) == pytest.approx(hand, rel=1e-6)
+    # VREF's leg and the branch current are untouched
+    assert float(low.functions(k)[0](27.0)) == float(ideal_core.functions(k)[0](27.0))
+    assert float(low.current(27.0)) == float(ideal_core.current(27.0))
+
+
+def test_mirror_ratio_slope_enters_the_derivative(fit):
+    """A ratio falling by 1e-5 /K lowers dVR/dT by about K dv 1e-5 at 27 C."""
+    ideal_core = model.Core(fit, 8, 4, 3)
+    sloped = model.Core(fit, 8, 4, 3, mirror=((1.0,), (1.0, -1e-5)))
+    k = 10.0
+    dv = ideal_core.parts_at(27.0)[1]
+    change = sloped.functions(k)[1](27.0) - ideal_core.functions(k)[1](27.0)
+    hand = -1e-5 * (k * dv + fit.eta * K_OVER_Q * 300.15)
+    assert float(change) == pytest.approx(hand, rel=1e-3)

@@ -257,3 +257,40 @@ def test_trimmed_tc_against_a_40_draw_pnp_run(root, tmp_path, fit, predicted):
     assert simulated.std(ddof=1) == pytest.approx(modelled.std(ddof=1), rel=0.35)
     assert simulated.max() == pytest.approx(predicted["budget"]["worst_tc_pnp_only_ppm"],
                                             rel=0.15)
+
+
+# ---- the mirror's M3 and M4 against M2, on midvbe_mirror's own schematic ----------------------
+
+def test_mirror_ratio_against_the_mirror_cell(root, tmp_path, fit, predicted):
+    """The sizer reads M3 and M4 against M2 from a run of one stack with the drains where the
+    model puts them; here the rendered midvbe_mirror carries the same drains at 27 C, with
+    pgate held by M0 at half the branch current (a second simulation)."""
+    s = load(root / "design/sizing.toml")
+    core = sizer.core_of(fit, s.m1, s.n_r1)
+    vt = 8.617333262e-5 * 300.15
+    va = float(core._at("vbe_plain", 0, 27.0)) - fit.eta * vt * math.log(s.m1)
+    k_top = sizer.r2x_units(s.n_r2x_low, s.n_shunt, 32) / s.n_r1
+    vtop = float(core.functions(k_top)[0](27.0))
+    vr = float(core.functions(s.n_r2 / s.n_r1, "ptat")[0](27.0))
+    xschem_netlist(root / "xschem/midvbe_mirror.sch", tmp_path / "net", tmp_path / "home")
+    deck = "\n".join([
+        "* midvbe_mirror's legs at the core's drain voltages",
+        f".lib {LIB} tt",
+        f".include {tmp_path / 'net/midvbe_mirror.spice'}",
+        "xdut vdd pgate d1 d2 d3 d4 dt vdd midvbe_mirror",
+        "vvdd vdd 0 3.3",
+        f"ipg pgate 0 dc {s.i_ua * 1e-6 * sizer.MASTER_RATIO:.9g}",
+        f"v1 d1 0 dc {va:.9g}", f"v2 d2 0 dc {va:.9g}", f"v3 d3 0 dc {vr:.9g}",
+        f"v4 d4 0 dc {vtop:.9g}", "vt dt 0 dc 1.5",
+        ".options reltol=1e-6", ".control", "set num_threads=1", "op",
+        "let m3_pct = (i(v3) / i(v2) - 1) * 100", "let m4_pct = (i(v4) / i(v2) - 1) * 100",
+        "let m2_ua = i(v2) * 1e6", "print m3_pct m4_pct m2_ua", ".endc", ".end"])
+    out = ngspice(tmp_path / "run", deck)
+    m3, m4 = figures(out, "m3_pct")[0], figures(out, "m4_pct")[0]
+    print(f"midvbe_mirror at 27 C: M3 {m3:+.4f} %, M4 {m4:+.4f} %, M2"
+          f" {figures(out, 'm2_ua')[0]:.4f} uA; sizer {predicted['predicted']['mirror_m3_pct']:+.4f}"
+          f" %, {predicted['predicted']['mirror_m4_pct']:+.4f} %")
+    assert figures(out, "m2_ua")[0] == pytest.approx(s.i_ua, rel=0.05)
+    assert m3 == pytest.approx(predicted["predicted"]["mirror_m3_pct"], rel=0.10)
+    assert m4 == pytest.approx(predicted["predicted"]["mirror_m4_pct"], rel=0.10)
+    assert m4 < m3 < 0

@@ -109,33 +109,41 @@ reverse Early voltage and the two units' unequal alpha act.
 
 `make size` (`python -m midvbe size`) reads design/fit.toml and writes design/sizing.toml,
 design/sizing.spice and design/predicted.csv, each only when its numbers move. The model
-(midvbe/model.py) is V_R(T) = V_BE3(I_C(T), T) + K eta_pair(T) V_T ln 8, with I_E = eta_pair V_T ln 8
-/ R1(T) through the fitted resistor and I_C = I_E beta/(1 + beta) from the fitted beta(T), so that
-alpha is taken at each temperature. sympy gives dV_R/dT and d2V_R/dT2. The sizer chooses R1 in
-whole units for a current between 1.25 and 3 uA, R2 for VR_PTAT's zero TC nearest 27 C, and R2'
-(n_r2x_low, the tapped section, n_shunt) for a trim range that covers a planning spread of 1 %
-and a margin of 0.25 % around both the ngspice target and the target that the card's resistor TC
-predicts for silicon. The counts must leave at most one odd group, which the array's mirror-
-symmetric row can centre. m1 is the first of 4 and 8 whose predicted worst of 40 trimmed TCs
-(median of 200 sets) stays at 30 ppm/C or less. `python -m midvbe size --i-ua X --out DIR` sizes
-around a given branch current and writes only into DIR.
+(midvbe/model.py) is V_R(T) = V_BE(r I_C(T), T) + K eta_pair(T) V_T ln 8 r(T), with I_E = eta_pair
+V_T ln 8 / R1(T) through the fitted resistor, I_C = I_E beta/(1 + beta) from the fitted beta(T),
+so that alpha is taken at each temperature, and r(T) the current of M3 (VR_PTAT) or M4 (VREF)
+against M2's. sympy gives dV_R/dT and d2V_R/dT2.
+
+The sizer chooses R1 in whole units for a current between 1.25 and 3 uA and R2 for VR_PTAT's zero
+TC nearest 27 C, since that branch has no trim. It lays out R2' (n_r2x_low, the tapped section,
+n_shunt) for a trim range that covers a planning spread of 1 % and a margin of 0.25 % around both
+the ngspice target and the target that the card's resistor TC predicts for silicon. The counts
+must leave at most one odd group, which the array's mirror-symmetric row can centre. It then
+sizes the mirror and the op-amp for their error budgets and reads r(T) from an ngspice run of the
+chosen mirror stack with each drain where the model puts it (M2 at va, M3 at VR_PTAT, M4 at the
+top of R2'), and lays out the strings again with r(T) in the model. m1 is the first of 4 and 8
+whose predicted worst of 40 trimmed TCs stays at or under 30 ppm/C in 90 % of sets of 40
+draws, or else the one nearest to it. `python -m midvbe size --i-ua X --out DIR` sizes around a
+given branch current and writes only into DIR.
 
 The figures below are those of `make size` on 2026-12-25 (design/sizing.toml names the run), and
 of the sizer bench (benches/sizer.spice, midvbe_bgr's schematic at code 16, tt, 3.3 V) in
-`signoff sim signoff/bandgap.toml sizer --schematic` on commit effc8fa.
+`signoff sim signoff/bandgap.toml sizer --schematic` on the working tree of the same day, whose
+sizing and schematics are those committed with this text.
 
 | figure | predicted | simulated | simulated minus predicted (limit) |
 |---|---|---|---|
 | I at 27 C | 1.3481 uA | | |
 | m1, R1, R2, R2' | 8; 3, 30 and 26 + 32 parallel 10 units | | |
-| K of VR_PTAT, of VREF at code 16 | 10.0000, 9.9365 (9.9827 for zero TC at 27 C) | | |
-| T0 of VR_PTAT | 29.63 C | 25.90 C | -3.73 C (+-10) |
-| VR_PTAT at 27 C | 1.23283 V | 1.23102 V | -1.81 mV (+-5) |
-| T0 of VREF at code 16 | 20.05 C | 15.93 C | -4.12 C (+-10) |
-| VREF at 27 C, code 16 | 1.22937 V | 1.22744 V | -1.93 mV (+-5) |
-| dV/dT of VREF, worst point | | | 13.5 uV/C at 120 C (20) |
-| trim range, step | 1.16011 to 1.29430 V, 0.351 % | | |
-| ngspice target, silicon target | 1.23628 V, 1.21489 V | | |
+| K of VR_PTAT, of VREF at code 16 | 10.0000, 9.9365 (10.0126 for zero TC at 27 C) | | |
+| M3, M4 against M2 at 27 C | -0.287 %, -0.319 % | | |
+| T0 of VR_PTAT | 25.57 C | 25.90 C | +0.34 C (+-10) |
+| VR_PTAT at 27 C | 1.23119 V | 1.23102 V | -0.17 mV (+-5) |
+| T0 of VREF at code 16 | 15.63 C | 15.93 C | +0.29 C (+-10) |
+| VREF at 27 C, code 16 | 1.22756 V | 1.22744 V | -0.12 mV (+-5) |
+| dV/dT of VREF, worst point | | | 8.2 uV/C at 120 C (20) |
+| trim range, step | 1.15852 to 1.29228 V, 0.350 % | | |
+| ngspice target, silicon target | 1.23609 V, 1.21469 V | | |
 
 The supply current that the sizer predicts (branches, M0 and the op-amp's tail; the start-up
 branch is not counted) is given for each locked corner below; DR-11 holds it at 22 uA or less at
@@ -148,14 +156,13 @@ ff_hot_5v0.
 The error budget is one sigma. The input pair is 9 x 100/20 um a side (18000 um2, 20.9 pF and
 19.4 pC a side), for an offset of 0.146 mV with the load's 0.073 mV. The mirror is 50/20 um in
 five series devices (5000 um2 a leg), for sigma(dI/I) = 0.113 % a leg against M2. The worst of
-40 trimmed TCs reads 27.7 ppm/C (median of 200 sets; 32.2 at the 90th percentile), and 23.1
-ppm/C with the PNPs' IS and XTI mismatch alone.
+40 trimmed TCs reads 28.5 ppm/C (median of 200 sets of 40) and 30.3 ppm/C at the 90th percentile,
+just over tc_trimmed_mc's 30 ppm/C; with the PNPs' IS and XTI mismatch alone it reads 23.1 ppm/C.
+The op-amp's offset, ten times larger at VREF, is the largest term.
 
-Two systematic terms of the schematic are not in the model. The mirror's output conductance sets
-M3 and M4, whose drains sit 0.6 V above M1's and M2's, about 0.3 % low: -1.8 to -1.9 mV at both
-outputs, and -4.6 to -5.2 uV/C on VREF's slope from -35 to 90 C. Junction leakage of the tap
-switches at the taps of R2' adds about -8.5 uV/C more at 120 C. Both are inside the sizer rows'
-limits; the slopes are those of the sizer bench run above, against design/predicted.csv.
+Between -35 and 90 C the simulated slope of VREF lies within 0.7 uV/C of the model's. Above 90 C
+junction leakage of the tap switches at the taps of R2', which the model leaves out, takes it
+8.2 uV/C below at 120 C.
 
 ## 7. The core's schematics
 

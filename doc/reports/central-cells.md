@@ -114,14 +114,16 @@ in tclsh and in Magic and checks the counts and the centroids.
 ## 3. The array as 8:64, chosen by the sizer
 
 The sizer (step 3) writes m1 into design/sizing.toml. With the resistor counts that the array's
-row can centre, the trim step of m1 = 4 grew to 0.351 % and the sizer's predicted worst of 40
-trimmed TCs to 30.3 ppm/C, over the 30 ppm/C of tc_trimmed_mc, so it took m1 = 8: Q1 as the middle
-2x4 of a 6x12 core and Q2 as the 64 units around it (design review, section 4, S-5). The cell and
-its benches are unchanged; the bench currents follow the sizing's i_ua (1.348 uA).
+row can centre, the trim step grew to 0.350 %, and the sizer's predicted worst of 40 trimmed TCs
+at the 90th percentile of sets reads 32.7 ppm/C for m1 = 4 against 30.3 ppm/C for m1 = 8
+(design review, section 4, S-5). It took m1 = 8: Q1 as the middle 2x4 of a 6x12 core and Q2 as
+the 64 units around it. The cell and its benches are unchanged; the bench currents follow the
+sizing's i_ua (1.348 uA).
 
-Run: `signoff run signoff/bandgap.toml` on the working tree of commit effc8fa, 2026-12-25
-(signoff 1.6c, ngspice-45, Magic 8.3.629, xschem 3.4.7), spec/values.csv of that run. The
-layout and netlists of that run are those of the commit.
+Run: `.ci/run` on a clean clone of commit 20ab15d, 2026-12-25 (signoff 1.6c, ngspice-45, Magic
+8.3.629, xschem 3.4.7), report build/signoff/bandgap/report.json and spec/values.csv of that run.
+Verdict: SIGNOFF OPEN, with every failing item on signoff/pending. The array's counts and layout
+are those committed with this text.
 
 | check | midvbe_pnp8 (m1 = 8) |
 |---|---|
@@ -149,3 +151,13 @@ from section 2's: 84.7 uV x sqrt(4/8) = 59.9 uV.
 | the run above, extracted (the row pnpmm_nonptat, at most 100 uV) | 40 | 61.03 uV |
 | tests/test_benches.py, plain ngspice at tt_mm, 40 draws by `reset` (seed 20261225), working tree of the same day | 40 | 64.2 uV |
 | by hand from the card's mm_is on IS and XTI | | 59.9 uV |
+
+The resistor array follows the new counts (R1 3, R2 30, R2' 26 + 32 in parallel with 10). In the
+same run it matched in lvs with 103 devices and 39 ports, carried 278.6 fF and 2691 resistors of
+wiring, and covered 3008.7 um2. Its rows, at the five corners, are given below (%).
+
+| row | limit | tt | ss_cold_2v4 | ff_hot_5v0 | sf_hot_2v4 | fs_cold_5v0 |
+|---|---|---|---|---|---|---|
+| rratio_r2: R2/R1 against 30/3 | +-0.5 | -0.111 | -0.100 | -0.126 | -0.126 | -0.100 |
+| rratio_r2x: R2' end to end over R1 against (26 + 320/42)/3 | +-0.5 | -0.102 | -0.093 | -0.115 | -0.115 | -0.093 |
+| rratio_r2x16: R2' to TAP16 over R1 against (26 + 160/42)/3 | +-0.5 | -0.103 | -0.094 | -0.118 | -0.118 | -0.094 |
