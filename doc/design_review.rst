@@ -40,7 +40,7 @@ reading (section 3) has one row below. A row is closed only when its test or run
      - high: a fault passes
      - range from the measured spread; the fault changes the drawn ratio only; a second entry fails sizer_vref_bgr
      - faults ratio_plus_10pct and ratio_plus_10pct_untrimmed caught; the faulted tc prints code 0
-     - untrimmed half closed on the schematic: ratio_plus_10pct_untrimmed caught by sizer_vref_bgr at +51.7 mV (section 4); its layout half and ratio_plus_10pct open (steps 4, 5 and 7)
+     - untrimmed half closed on the schematic: ratio_plus_10pct_untrimmed caught by sizer_vref_bgr at +53.5 mV (section 4); its layout half and ratio_plus_10pct open (steps 4, 5 and 7)
    * - DR-5
      - a trim target equal to the sizer's prediction spends the sizer rows' margin again: 32.5 to 40.5 ppm/C
      - high: a binding row fails
@@ -212,14 +212,13 @@ t99 from PD's fall against the same limit. Nothing was simulated: the core does 
 ``make size`` writes design/sizing.toml from the model of section 2's fit, and render draws
 midvbe_mirror, midvbe_amp, midvbe_start, midvbe_trimsel and midvbe_bgr from it. The sizer bench,
 benches/sizer.spice with its post script benches/sizer.py, runs midvbe_bgr's schematic at code 16
-and tt and prints the five sizer rows, va_vb_mv and the op-amp tail's least VSD. Run: ``signoff
-sim signoff/bandgap.toml sizer --schematic`` on the working tree of 2026-12-25 that was committed
-with this section: tz_err_c +0.29, vref_err_mv -0.12, tz_ptat_err_c +0.34, vref_ptat_err_mv -0.17,
-dvdt_err_uv_per_c 8.2, va_vb_mv 0.0057, tail_vsd_v 1.48. Before the model took in the mirror's
-legs (S-3), the same schematic read -4.12, -1.93, -3.73, -1.81 and 13.5 (``.ci/run`` on a clean
-clone of commit 20ab15d). Fault ratio_plus_10pct_untrimmed read vref_err_mv +51.7 in ``signoff
-run signoff/bandgap.toml --only faults`` on the working tree of the same day, against the
-predictions of that time.
+and tt and prints the five sizer rows, va_vb_mv and the op-amp tail's least VSD. Run: ``.ci/run``
+on a clean clone of commit f84804a, 2026-12-25, and ``signoff sim signoff/bandgap.toml sizer
+--schematic`` on the same tree: tz_err_c +0.29, vref_err_mv -0.12, tz_ptat_err_c +0.34,
+vref_ptat_err_mv -0.17, dvdt_err_uv_per_c 8.2, va_vb_mv 0.0057, tail_vsd_v 1.48. Before the model
+took in the mirror's legs (S-3), the same schematic read -4.12, -1.93, -3.73, -1.81 and 13.5
+(``.ci/run`` on a clean clone of commit 20ab15d). In the run of f84804a, fault
+ratio_plus_10pct_untrimmed was caught by sizer_vref_bgr at +53.5 mV.
 
 The work found the cases below. Each has a row in the table that follows.
 

@@ -1,14 +1,13 @@
 # ----------------------------------------------------------------------------------------------
 # midvbe/model.py: V_R(T) of both outputs from the device fit
 # ----------------------------------------------------------------------------------------------
-# V_R(T) = V_BE(I_C(T), T) + K eta_pair(T) V_T ln n: the lecture notes' bandgap voltage with
-# the fitted V_BE, the PTAT current I_E = eta_pair V_T ln n / R1(T) through the unit resistor as
-# ngspice simulates it, and Q3's I_C = alpha I_E with alpha = beta / (1 + beta) from the fitted
-# beta(T) at its unit current.
+# V_R(T) = V_BE(r I_C(T), T) + K eta_pair(T) V_T ln(n) r(T): the lecture notes' bandgap voltage
+# with the fitted V_BE, the PTAT current I_E = eta_pair V_T ln n / R1(T) through the unit resistor
+# as ngspice simulates it, Q3's I_C = alpha I_E with alpha = beta / (1 + beta) from the fitted
+# beta(T) at its unit current, and r(T) the output leg's current against M2's.
 # eta_pair(T) is the fit's eta of VBE1 - VBE2 at equal PTAT emitter currents into one unit and
-# an n-th of it, at Q1's unit current, not the V_BE fit's one eta. The card's reverse Early
-# voltage (VAR = 4.3 V) and the two units' unequal alpha move it by 0.6 % over the range, and
-# K multiplies that into some 15 uV/C at VREF.
+# an n-th of it, at Q1's unit current, not the V_BE fit's one eta: the card's reverse Early
+# voltage and the two units' unequal alpha move it over the range, and K multiplies that at VREF.
 from __future__ import annotations
 
 import math

@@ -101,9 +101,10 @@ move it by about 39 %.
 
 The sizer takes eta of VBE1 - VBE2 from a sweep of its own (`pair` in design/fit.toml): equal PTAT
 emitter currents into one unit and an eighth of it into another, at 0.125, 0.25 and 0.5 uA a unit,
-fitted as eta_pair = e0 + e1 u + e2 u^2 with u = 300.15 K / T - 1. Its largest residual is 1.3 uV.
-The V_BE fit's single eta would leave VBE1 - VBE2 up to 1600 ppm off at -40 C, where the card's
-reverse Early voltage and the two units' unequal alpha act.
+fitted as eta_pair = e0 + e1 u + e2 u^2 with u = 300.15 K / T - 1 (largest residuals in the run
+that design/fit.toml names: 0.61, 0.78 and 1.30 uV). The V_BE fit's one eta leaves out what moves
+VBE1 - VBE2 away from PTAT: the card's reverse Early voltage and the two units' unequal alpha,
+largest at -40 C.
 
 ## 6. The sizer
 
@@ -128,8 +129,9 @@ given branch current and writes only into DIR.
 
 The figures below are those of `make size` on 2026-12-25 (design/sizing.toml names the run), and
 of the sizer bench (benches/sizer.spice, midvbe_bgr's schematic at code 16, tt, 3.3 V) in
-`signoff sim signoff/bandgap.toml sizer --schematic` on the working tree of the same day, whose
-sizing and schematics are those committed with this text.
+`.ci/run` on a clean clone of commit f84804a, whose sizing and schematics are those committed with
+this text. In the same run, fault ratio_plus_10pct_untrimmed (R2 and R2' drawn 10 % long in the
+netlist) was caught by sizer_vref_bgr at +53.5 mV.
 
 | figure | predicted | simulated | simulated minus predicted (limit) |
 |---|---|---|---|
