@@ -268,3 +268,9 @@ The work found the cases below. Each has a row in the table that follows.
      - a zero on a grid point and a sign change between points are counted apart
      - tests/test_sizer_bench.py, test_zero_tc_on_and_between_grid_points
      - closed
+   * - S-7
+     - the sizer bench run at the other locked corners (a probe; its rows are judged at tt only) finds the loop out of regulation at 2.4 V and cold: va - vb = -138.2 mV at -35 C at ss_cold_2v4 and -94.3 mV at -40 C at sf_hot_2v4; at fs_cold_5v0 |va - vb| grows to 0.43 mV at 125 C and VREF turns up there
+     - high: line_reg, tc_trimmed and startup would fail at those corners
+     - none yet: the op-amp's headroom and gain at 2.4 V and at hot are step 4's sizing (DR-7, DR-8)
+     - ``signoff sim signoff/bandgap.toml sizer --schematic --corner CORNER`` for ss_cold_2v4, ff_hot_5v0 (regulates; |va - vb| 0.040 mV), sf_hot_2v4 and fs_cold_5v0, on the tree of commit db46904, 2026-12-25
+     - open (step 4); listed in signoff/pending as midvbe:probe:loop_corners
