@@ -41,7 +41,7 @@ fit: install
 size: install
 	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PY) -m midvbe size
 
-# The sizing's copies: xschem/midvbe_rarray.sch, design/sizing.spice, build/layout/sizing.tcl.
+# The sizing's copies: every schematic and symbol in xschem/, and build/layout/sizing.tcl.
 # render needs only the standard library, so a fault's copy of the project builds without .venv.
 render:
 	$(PYTHON) -m midvbe render

@@ -27,7 +27,8 @@ class BenchError(Exception):
 
 # ---- inputs
 
-def _rows(path: Path, columns: tuple[str, ...], separator: str | None) -> dict[str, list[float]]:
+def _rows(path: Path, columns: tuple[str, ...]) -> dict[str, list[float]]:
+    """Named columns of a comma-separated file with a header line; # lines are skipped."""
     try:
         text = path.read_text()
     except OSError as error:
@@ -35,13 +36,13 @@ def _rows(path: Path, columns: tuple[str, ...], separator: str | None) -> dict[s
     lines = [line for line in text.splitlines() if line.strip() and not line.startswith("#")]
     if not lines:
         raise BenchError(f"{path}: empty")
-    head = lines[0].split(separator)
+    head = lines[0].split(",")
     missing = [name for name in columns if name not in head]
     if missing:
         raise BenchError(f"{path}: no column {', '.join(missing)}")
     table: dict[str, list[float]] = {name: [] for name in columns}
     for number, line in enumerate(lines[1:], start=2):
-        fields = line.split(separator)
+        fields = line.split(",")
         if len(fields) != len(head):
             raise BenchError(f"{path}: line {number} has {len(fields)} fields, not {len(head)}")
         for name in columns:
@@ -99,7 +100,7 @@ def read_simulated(path: Path) -> dict[str, list[float]]:
 
 def read_predicted(path: Path) -> dict[str, list[float]]:
     columns = ("temp_c", "vref_v", "dvref_uv_per_c", "vr_ptat_v", "dvr_ptat_uv_per_c")
-    table = _rows(path, columns, ",")
+    table = _rows(path, columns)
     _grid(table, "temp_c", path)
     return table
 

@@ -233,7 +233,7 @@ The work found the cases below. Each has a row in the table that follows.
      - test or run
      - status
    * - S-1
-     - a ``.dc temp`` sweep of midvbe_bgr falls back to gmin stepping at some steps, and there the kit's res_xhigh_po body (a resistor whose value is an expression of its own voltage) can leave a node near -7e7 V in a solution that ngspice accepts: VREF read 0.90 V at -35 C, and dvdt 32462 uV/C
+     - a ``.dc temp`` sweep of midvbe_bgr falls back to gmin stepping at some steps, and there the kit's res_xhigh_po body (a resistor whose value is an expression of its own voltage) can leave a node near -7e7 V in a solution that ngspice accepts: VREF read 0.90 V at -35 C, and dvdt 32462 uV/C (whole ``signoff run signoff/bandgap.toml`` on the working tree of 2026-12-25 before commit effc8fa, with that tree's ``.dc temp`` deck)
      - high: a bench figure is garbage
      - one operating point a temperature from a .nodeset near the regulated state, reltol 1e-6; the post script refuses the sweep when |va - vb| passes 1 mV at any point
      - tests/test_sizer_bench.py, test_a_point_that_does_not_regulate_refuses_the_sweep (0.99 mV passes, 1.01 mV fails); the sizer bench above
@@ -241,7 +241,7 @@ The work found the cases below. Each has a row in the table that follows.
    * - S-2
      - junction leakage of the tap switches at R2''s taps takes current from the string at 125 C: VREF's slope 20 uV/C below the model at 120 C with 1 um switch NMOS
      - medium: spends the sizer_dvdt margin and the hot end of tc_trimmed
-     - switch NMOS at the kit's least width (0.42 um): 8.2 uV/C at 120 C; wider PMOS of the gate (2 to 3 um) moved it by under 1 uV/C
+     - switch NMOS at the kit's least width (0.42 um): 8.2 uV/C at 120 C; the 20 uV/C at 1 um and the under 1 uV/C that wider PMOS of the gate (2 to 3 um) moved it by were read in plain ngspice runs of the sizer deck on copies of midvbe_bgr's netlist with the widths edited, 2026-12-25 before commit effc8fa, not kept
      - the sizer bench above (8.2 uV/C worst, at 120 C; VR_PTAT, with no switches, within 1.7 uV/C)
      - open: the hot end of tc_trimmed at ff_hot_5v0 and sf_hot_2v4 is to be read by the tc bench (step 4)
    * - S-3
@@ -257,7 +257,7 @@ The work found the cases below. Each has a row in the table that follows.
      - tests/test_sizer.py, test_array_row_takes_one_odd_group and test_committed_sizing_is_drawable; ``make layout`` in CI
      - closed
    * - S-5
-     - with drawable counts the trim step grew to 0.350 %; the predicted worst of 40 trimmed TCs of m1 = 4 reads 32.7 ppm/C at the 90th percentile of sets (29.4 median), and tc_trimmed_mc asks 30 ppm/C of every one of its 40 samples
+     - with drawable counts the trim step grew to 0.350 %; the predicted worst of 40 trimmed TCs of m1 = 4 reads 32.7 ppm/C at the 90th percentile of sets (design/sizing.toml, worst_tc_p90_tried_ppm), and tc_trimmed_mc asks 30 ppm/C of every one of its 40 samples
      - medium: tc_trimmed_mc at risk
      - the sizer chooses m1 by the 90th percentile and takes m1 = 8: 30.3 ppm/C (28.5 median; 23.1 with the PNPs alone); the op-amp's offset is the largest term left
      - design/sizing.toml's budget; pnpmm_nonptat and dvbe_pnp8 on the 8:64 cell in CI

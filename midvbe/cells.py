@@ -24,7 +24,7 @@ PER_ROW = 10
 
 # devices of the start-up, power-down and tap selection: W x L in um, chosen, not sized
 # The switch NMOS is the kit's least width: its drain junctions on the taps leak to VSS at 125 C
-# and take current from R2' (about 10 uV/C on VREF's slope at 120 C at W = 0.42, 20 at W = 1).
+# and take current from R2' (design review table, S-2).
 SWITCH_N = (0.42, 0.5)
 SWITCH_P = (2.0, 0.5)
 INVERTER_N = (1.0, 0.5)

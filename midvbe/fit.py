@@ -525,7 +525,8 @@ def _text(value: str) -> str:
 
 def render(outcome: Outcome, run: dict[str, str]) -> str:
     device, reason = choose(outcome)
-    lines = [HEADER]
+    lines = [HEADER, "# " + "-" * 94, "# design/fit.toml: the device fit that the sizer reads",
+             "# " + "-" * 94]
     lines += toml_table("run", [
         ("command", _text("python -m midvbe fit")), ("ngspice", _text(run["ngspice"])),
         ("library", _text("$PDK_ROOT/" + ngspice.LIBRARY)), ("section", _text(SECTION)),

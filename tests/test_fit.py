@@ -240,11 +240,21 @@ def test_listed_miss_without_its_figure_fails(project):
 
 # ---- broken inputs ----------------------------------------------------------------------------
 
-def test_missing_sweep_file(project, capsys):
-    (project / "build/fit/res_xhigh_po.csv").unlink()
+def fails_and_writes_nothing(project, capsys, says: str) -> None:
     code, out = run_fit(project)
     assert code == 1 and not out.exists()
-    assert "res_xhigh_po.csv: no such sweep file" in capsys.readouterr().err
+    assert says in capsys.readouterr().err
+
+
+def edit_sweep(project, name: str, edit) -> None:
+    path = project / "build/fit" / name
+    path.write_text("\n".join(edit(path.read_text().splitlines())) + "\n")
+
+
+@pytest.mark.parametrize("name", ["res_xhigh_po.csv", "pair_W3p40L3p40.csv"])
+def test_missing_sweep_file(project, capsys, name):
+    (project / "build/fit" / name).unlink()
+    fails_and_writes_nothing(project, capsys, f"{name}: no such sweep file")
 
 
 @pytest.mark.parametrize("edit, says", [
@@ -256,11 +266,8 @@ def test_missing_sweep_file(project, capsys):
     (lambda lines: [], "line 1: expected the header"),
 ])
 def test_broken_sweep_file(project, capsys, edit, says):
-    path = project / "build/fit/pnp_W3p40L3p40.csv"
-    path.write_text("\n".join(edit(path.read_text().splitlines())) + "\n")
-    code, out = run_fit(project)
-    assert code == 1 and not out.exists()
-    assert says in capsys.readouterr().err
+    edit_sweep(project, "pnp_W3p40L3p40.csv", edit)
+    fails_and_writes_nothing(project, capsys, says)
 
 
 def test_missing_pending_list_fails_a_miss(project, capsys):
@@ -353,13 +360,6 @@ def test_pair_fit_written_to_the_fit_file(project):
     assert pair["e0"] == pytest.approx([PAIR[0]] * 3, abs=1e-6)
 
 
-def test_missing_pair_sweep_fails(project, capsys):
-    (project / "build/fit/pair_W3p40L3p40.csv").unlink()
-    code, out = run_fit(project)
-    assert code == 1 and not out.exists()
-    assert "pair_W3p40L3p40.csv" in capsys.readouterr().err
-
-
 @pytest.mark.parametrize("edit, says", [
     (lambda rows: [r for r in rows if not r.startswith("-40,0.25,")], "pair at 0.25 uA"),
     (lambda rows: [r.replace(",0.0", ",-0.0") if r.startswith("25,0.5,") else r for r in rows],
@@ -367,9 +367,5 @@ def test_missing_pair_sweep_fails(project, capsys):
     (lambda rows: rows[:5] + ["27,0.5,abc"] + rows[5:], "27,0.5,abc"),
 ])
 def test_broken_pair_sweep_fails(project, capsys, edit, says):
-    path = project / "build/fit/pair_W3p40L3p40.csv"
-    rows = path.read_text().splitlines()
-    path.write_text("\n".join(edit(rows)) + "\n")
-    code, out = run_fit(project)
-    assert code == 1 and not out.exists()
-    assert says in capsys.readouterr().err
+    edit_sweep(project, "pair_W3p40L3p40.csv", edit)
+    fails_and_writes_nothing(project, capsys, says)

@@ -1,4 +1,6 @@
-"""layout/lib/interleave.tcl: the order of midvbe_rarray's units along its row, run with tclsh."""
+# ----------------------------------------------------------------------------------------------
+# test_interleave.py: the resistor row's order, run with tclsh
+# ----------------------------------------------------------------------------------------------
 import subprocess
 from fractions import Fraction
 

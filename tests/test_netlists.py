@@ -52,12 +52,19 @@ def test_pnp8_has_the_units_of_the_sizing(root, tmp_path):
     assert load(root / "design/sizing.toml").m1 in (4, 8)
 
 
+SMALL = "tests/cases/sizing_small.toml"
+
+
+def small_netlist(root, project_copy, tmp_path, cell: str) -> str:
+    """CELL's netlist with the project copy rendered from tests/cases/sizing_small.toml."""
+    render.main(project_copy, root / SMALL)
+    return xschem_netlist(project_copy / f"xschem/{cell}.sch", tmp_path / "net",
+                          tmp_path / "home")
+
+
 def test_pnp8_follows_another_sizing(root, project_copy, tmp_path):
-    case = root / "tests/cases/sizing_small.toml"
-    render.main(project_copy, case)
-    netlist = xschem_netlist(project_copy / "xschem/midvbe_pnp8.sch", tmp_path / "net",
-                             tmp_path / "home")
-    pnp8_checks(netlist, case)
+    netlist = small_netlist(root, project_copy, tmp_path, "midvbe_pnp8")
+    pnp8_checks(netlist, root / SMALL)
     with pytest.raises(AssertionError):
         pnp8_checks(netlist, root / "design/sizing.toml")
 
@@ -92,18 +99,13 @@ def test_rarray_has_the_counts_of_the_sizing(root, tmp_path):
 
 
 def test_rarray_follows_another_sizing(root, project_copy, tmp_path):
-    case = root / "tests/cases/sizing_small.toml"
-    render.main(project_copy, case)
-    netlist = xschem_netlist(project_copy / "xschem/midvbe_rarray.sch", tmp_path / "net",
-                             tmp_path / "home")
-    rarray_checks(netlist, case)
+    netlist = small_netlist(root, project_copy, tmp_path, "midvbe_rarray")
+    rarray_checks(netlist, root / SMALL)
     assert "sky130_fd_pr__res_xhigh_po_0p69" in netlist
 
 
 def test_a_wrong_count_is_seen(root, project_copy, tmp_path):
     """The check itself: a netlist rendered from one sizing fails against another."""
-    render.main(project_copy, root / "tests/cases/sizing_small.toml")
-    netlist = xschem_netlist(project_copy / "xschem/midvbe_rarray.sch", tmp_path / "net",
-                             tmp_path / "home")
+    netlist = small_netlist(root, project_copy, tmp_path, "midvbe_rarray")
     with pytest.raises(AssertionError):
         rarray_checks(netlist, root / "design/sizing.toml")

@@ -294,3 +294,36 @@ def test_mirror_ratio_against_the_mirror_cell(root, tmp_path, fit, predicted):
     assert m3 == pytest.approx(predicted["predicted"]["mirror_m3_pct"], rel=0.10)
     assert m4 == pytest.approx(predicted["predicted"]["mirror_m4_pct"], rel=0.10)
     assert m4 < m3 < 0
+
+
+# ---- the sizer's own checks on its ngspice runs -------------------------------------------------
+
+@pytest.mark.parametrize("ratio, fails", [(1.0499, False), (1.0501, True), (0.9501, False),
+                                          (0.9499, True)])
+def test_leg_ratio_limit_either_side(ratio, fails):
+    i_m2 = np.array([1e-6, 1.3e-6, 1.6e-6])
+    i_leg = i_m2 * np.array([1.0, ratio, 1.0])
+    if fails:
+        with pytest.raises(sizer.SizerError, match="M3 over M2"):
+            sizer.leg_ratio(i_leg, i_m2, "3")
+    else:
+        assert sizer.leg_ratio(i_leg, i_m2, "3")[1] == pytest.approx(ratio)
+
+
+@pytest.mark.parametrize("kind, v_gate, v_more", [("p", 1.900, 1.899), ("n", 1.000, 1.001)])
+def test_gm_over_i_by_hand(kind, v_gate, v_more):
+    """1 mV for 1 % more current: gm/I = 0.01 / 1.005 / 1 mV = 9.95 /V."""
+    assert sizer.gm_over_i(v_gate, v_more, kind, "x") == pytest.approx(9.950249, rel=1e-6)
+
+
+@pytest.mark.parametrize("kind, v_gate, v_more", [("p", 1.899, 1.900), ("n", 1.001, 1.000),
+                                                   ("p", 1.9, 1.9), ("n", 1.0, float("nan"))])
+def test_gm_over_i_gate_the_wrong_way_fails(kind, v_gate, v_more):
+    with pytest.raises(sizer.SizerError, match="did not move"):
+        sizer.gm_over_i(v_gate, v_more, kind, "x")
+
+
+@pytest.mark.parametrize("slope, edge", [(1e-6, 125.0), (-1e-6, -40.0)])
+def test_zero_outside_the_range_takes_the_nearer_end(slope, edge):
+    """A curve that rises over the whole range peaks past 125 C; one that falls, before -40 C."""
+    assert sizer._zero_or_edge(lambda t: slope + 0 * np.asarray(t)) == edge

@@ -84,12 +84,13 @@ def test_worst_slope_error_either_end(where):
     assert values["dvdt_err_uv_per_c"] == pytest.approx(5.0, rel=1e-6)
 
 
-def test_va_vb_and_tail_pick_the_worst():
+@pytest.mark.parametrize("first, second", [(3, 20), (20, 3)])
+def test_va_vb_and_tail_pick_the_worst_both_orders(first, second):
     table = simulated(parabola)
-    table["va_vb_v"][3] = -4e-4
-    table["va_vb_v"][20] = 2e-4
-    table["tail_vsd_v"][30] = 0.41
-    table["tail_vsd_v"][2] = 0.45
+    table["va_vb_v"][first] = -4e-4
+    table["va_vb_v"][second] = 2e-4
+    table["tail_vsd_v"][first] = 0.41
+    table["tail_vsd_v"][second] = 0.45
     values, _ = bench.figures(table, predicted(), sizing())
     assert values["va_vb_mv"] == pytest.approx(0.4)
     assert values["tail_vsd_v"] == pytest.approx(0.41)
@@ -190,3 +191,21 @@ def test_bad_sizing_file_fails(tmp_path, edit, says):
 def test_zero_tc_on_and_between_grid_points(t0):
     volts = [parabola(t, t0) for t in TEMPS]
     assert bench.zero_tc(TEMPS, volts) == pytest.approx(t0, abs=1e-9)
+
+
+@pytest.mark.parametrize("edit, says", [
+    (lambda text: text.replace("dvref_uv_per_c", "dvref"), "no column dvref_uv_per_c"),
+    (lambda text: text.replace("\n-35,", "\n-35,x", 1), "line 3: vref_v is not a number"),
+    (lambda text: "\n".join(text.splitlines()[:-1]) + "\n", "33 temperatures, not 34"),
+    (lambda text: "# only a comment\n", "empty"),
+])
+def test_garbled_predictions_fail(tmp_path, edit, says):
+    path = tmp_path / "predicted.csv"
+    path.write_text(edit((ROOT / "design/predicted.csv").read_text()))
+    with pytest.raises(bench.BenchError, match=says):
+        bench.read_predicted(path)
+
+
+def test_missing_predictions_fail(tmp_path):
+    with pytest.raises(bench.BenchError, match="predicted.csv"):
+        bench.read_predicted(tmp_path / "predicted.csv")

@@ -1,4 +1,7 @@
-# A second sizing, unlike the project's, for the netlist tests: other counts, width and length.
+# ----------------------------------------------------------------------------------------------
+# tests/cases/sizing_small.toml: a second sizing for the netlist tests
+# ----------------------------------------------------------------------------------------------
+# Unlike the project's: other counts, width and length.
 [bias]
 i_ua = 1.0
 [pnp]

@@ -116,7 +116,7 @@ in tclsh and in Magic and checks the counts and the centroids.
 The sizer (step 3) writes m1 into design/sizing.toml. With the resistor counts that the array's
 row can centre, the trim step grew to 0.350 %, and the sizer's predicted worst of 40 trimmed TCs
 at the 90th percentile of sets reads 32.7 ppm/C for m1 = 4 against 30.3 ppm/C for m1 = 8
-(design review, section 4, S-5). It took m1 = 8: Q1 as the middle 2x4 of a 6x12 core and Q2 as
+(design/sizing.toml, worst_tc_p90_tried_ppm; design review, section 4, S-5). It took m1 = 8: Q1 as the middle 2x4 of a 6x12 core and Q2 as
 the 64 units around it. The cell and its benches are unchanged; the bench currents follow the
 sizing's i_ua (1.348 uA).
 
