@@ -274,3 +274,9 @@ The work found the cases below. Each has a row in the table that follows.
      - none yet: the op-amp's headroom and gain at 2.4 V and at hot are step 4's sizing (DR-7, DR-8)
      - ``signoff sim signoff/bandgap.toml sizer --schematic --corner CORNER`` for ss_cold_2v4, ff_hot_5v0 (regulates; |va - vb| 0.040 mV), sf_hot_2v4 and fs_cold_5v0, on the tree of commit db46904, 2026-12-25
      - open (step 4); listed in signoff/pending as midvbe:probe:loop_corners
+   * - S-8
+     - the tests' 40-draw mismatch runs in plain ngspice (tests/test_benches.py and tests/test_sizer.py) set only rndseed in the run folder's .spiceinit; two runs of one deck gave different draws, and a clean-clone ``.ci/run`` of commit 174ef38 failed test_trimmed_tc_against_a_40_draw_pnp_run (sigma 0.59 against 1.13 ppm/C) where the working tree had passed
+     - high: a test's figure is not reproducible
+     - ``setseed`` with seed k before the ``reset`` of draw k (small seeds, because $& prints six digits)
+     - two runs of each test give the same figures (59.7 uV and 1.05 ppm/C); the clean-clone ``.ci/run`` that follows
+     - closed

@@ -110,8 +110,11 @@ def test_pnpmm_sigma_against_the_card(root, tmp_path):
     bench = (root / "benches/pnpmm.spice").read_text()
     body = bench[bench.index("set num_threads=1\n") + len("set num_threads=1\n"):
                  bench.index("print ")]
-    # 40 draws in one plain ngspice run: reset draws the card's mismatch anew
-    control = (".control\nset num_threads=1\nlet draw = 0\ndowhile draw < 40\nreset\n"
+    # 40 draws in one plain ngspice run: reset draws the card's mismatch anew, from seed k for
+    # draw k. rndseed alone does not hold the draws from run to run, and $& prints six digits, so
+    # the seeds stay small.
+    control = (".control\nset num_threads=1\nlet draw = 0\ndowhile draw < 40\n"
+               "let seed = draw + 1\nsetseed $&seed\nreset\n"
                f"{body}echo nonptat_uv = $&nonptat_uv\nlet draw = draw + 1\nend\n.endc\n")
     f = run_bench(root, tmp_path, "pnpmm", ["midvbe_pnp8"], section="tt_mm", control=control)
     draws = f["nonptat_uv"]

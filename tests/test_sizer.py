@@ -232,7 +232,9 @@ def test_trimmed_tc_against_a_40_draw_pnp_run(root, tmp_path, fit, predicted):
         f"b2 0 e2 i = {s.i_ua * 1e-6 / 300.15:.9g} * (temper + 273.15)",
         f"b4 0 e4 i = {s.i_ua * 1e-6 / 300.15:.9g} * (temper + 273.15)",
         "i3 0 e3 dc 1u",
-        ".control", "set num_threads=1", "let draw = 0", "dowhile draw < 40", "reset",
+        # seed k for draw k: rndseed alone does not hold the draws from run to run
+        ".control", "set num_threads=1", "let draw = 0", "dowhile draw < 40",
+        "let seed = draw + 1", "setseed $&seed", "reset",
         "dc temp -40 125 1",
         "let v4 = v(e4)", "let p = v(e1) - v(e2)",
         # row 67 of the sweep is 27 C

@@ -79,7 +79,7 @@ that is not PTAT across -40..125 C. The table below gives the row's figure and t
 | the CI run above, extracted (the row) | 40 | 99.46 uV |
 | `signoff sim signoff/bandgap.toml pnpmm --samples 300`, extracted, same clone | 300 | 85.10 uV |
 | the same with `--schematic` | 300 | 88.21 uV |
-| tests/test_benches.py, plain ngspice at tt_mm, 40 draws by `reset` (seed 20261225) | 40 | 97.4 uV |
+| tests/test_benches.py, plain ngspice at tt_mm, 40 draws by `reset` with rndseed 20261225 in .spiceinit, which did not hold the draws from run to run (see section 3) | 40 | 97.4 uV |
 | by hand from the card's mm_is on IS and XTI (0.216 % a unit, XTI = 5) | | 84.7 uV |
 
 The row is met, but its 40-sample figure lies near the limit. The 300-sample runs put the sigma
@@ -149,11 +149,16 @@ from section 2's: 84.7 uV x sqrt(4/8) = 59.9 uV.
 | run | samples | sigma of the non-PTAT part |
 |---|---|---|
 | the run above, extracted (the row pnpmm_nonptat, at most 100 uV) | 40 | 61.03 uV |
-| tests/test_benches.py, plain ngspice at tt_mm, 40 draws by `reset` (seed 20261225), working tree of the same day | 40 | 64.2 uV |
+| tests/test_benches.py, plain ngspice at tt_mm, 40 draws by `reset` with seed k for draw k (`setseed`), `make test` on the tree committed with this line | 40 | 59.7 uV |
 | by hand from the card's mm_is on IS and XTI | | 59.9 uV |
 
+The plain-ngspice rows of sections 2 and 3 first came from runs that set only rndseed in the
+run folder's .spiceinit. Two runs of the same deck gave different draws, so those figures (97.4
+and 64.2 uV) cannot be reproduced. The test now sets the seed of each draw with `setseed` before
+`reset`, and two runs give the same figure.
+
 The resistor array follows the new counts (R1 3, R2 30, R2' 26 + 32 in parallel with 10). In the
-same run it matched in lvs with 103 devices and 39 ports, carried 278.6 fF and 2691 resistors of
+`.ci/run` of commit 20ab15d above it matched in lvs with 103 devices and 39 ports, carried 278.6 fF and 2691 resistors of
 wiring, and covered 3008.7 um2. Its rows, at the five corners, are given below (%).
 
 | row | limit | tt | ss_cold_2v4 | ff_hot_5v0 | sf_hot_2v4 | fs_cold_5v0 |
