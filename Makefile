@@ -2,7 +2,8 @@
 # Makefile: Midvbe's build, sign-off and tests
 # ----------------------------------------------------------------------------------------------
 # `make` builds everything and runs the sign-off; `make test` runs the tests. Needs on PATH:
-# python3 (3.11), xschem, magic, ngspice, netgen, klayout and signoff; PDK_ROOT holding sky130A.
+# python3 (3.11), xschem, magic, ngspice, netgen, klayout, iverilog, verilator and signoff;
+# PDK_ROOT holding sky130A.
 
 ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT is not set: it must name the folder that holds sky130A)
@@ -18,9 +19,9 @@ NETLISTS   := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 LAYOUTS    := $(wildcard layout/*.tcl)
 GDS        := $(patsubst layout/%.tcl,build/gds/midvbe_%.gds,$(LAYOUTS))
 
-.PHONY: all install fit size render netlist target layout signoff test lock clean
+.PHONY: all install fit size render netlist target layout rtl rtl-test signoff test lock clean
 
-all: install fit size render netlist layout signoff
+all: install fit size render netlist layout rtl signoff
 
 install: $(VENV)/.installed
 
@@ -73,10 +74,41 @@ layout: render
 	  test -s build/gds/$$cell.gds || { tail -20 build/mag/$$cell.log; echo "$$tcl wrote no build/gds/$$cell.gds"; exit 1; }; \
 	done
 
+# d_cosim models of the trim register and the sequencer, built by ngspice's vlnggen script. It
+# quits with status 0 when Verilator fails, so a missing .so is what fails the build.
+VLNGGEN := $(shell dirname $$(dirname $$(command -v ngspice)))/share/ngspice/scripts/vlnggen
+RTL     := $(wildcard rtl/*.v)
+
+rtl: build/rtl/trim_reg.so build/rtl/pwr_seq.so
+
+build/rtl/trim_reg.so: rtl/trim_reg.v
+	mkdir -p build/rtl
+	rm -rf $@ build/rtl/trim_reg_obj_dir
+	cd build/rtl && ngspice -b $(VLNGGEN) -- --top-module trim_reg ../../rtl/trim_reg.v > trim_reg.vlnggen.log 2>&1
+	test -s $@ || { tail -20 build/rtl/trim_reg.vlnggen.log; echo "vlnggen wrote no $@"; exit 1; }
+
+build/rtl/pwr_seq.so: rtl/pwr_seq.v rtl/trim_reg.v
+	mkdir -p build/rtl
+	rm -rf $@ build/rtl/pwr_seq_obj_dir
+	cd build/rtl && ngspice -b $(VLNGGEN) -- --top-module pwr_seq ../../rtl/pwr_seq.v ../../rtl/trim_reg.v > pwr_seq.vlnggen.log 2>&1
+	test -s $@ || { tail -20 build/rtl/pwr_seq.vlnggen.log; echo "vlnggen wrote no $@"; exit 1; }
+
+# Icarus testbenches of rtl/tb/, each printing PASS or FAIL lines; any FAIL, or no PASS, fails.
+rtl-test:
+	mkdir -p build/rtl-test
+	for tb in rtl/tb/*_tb.v; do \
+	  name=$$(basename $$tb .v); \
+	  iverilog -g2012 -Wall -o build/rtl-test/$$name $$tb $(RTL) || exit 1; \
+	  vvp -n build/rtl-test/$$name > build/rtl-test/$$name.log 2>&1; \
+	  cat build/rtl-test/$$name.log; \
+	  grep -q '^PASS' build/rtl-test/$$name.log || { echo "$$name: no PASS"; exit 1; }; \
+	  ! grep -q '^FAIL' build/rtl-test/$$name.log || { echo "$$name failed"; exit 1; }; \
+	done
+
 signoff:
 	signoff run signoff/bandgap.toml
 
-test: install
+test: install rtl-test rtl
 	$(PY) -m pytest -q
 
 # While working only, never in CI: the locked specification and pending list, copied unchanged.
