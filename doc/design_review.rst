@@ -70,7 +70,7 @@ reading (section 3) has one row below. A row is closed only when its test or run
      - high: trim codes stop moving VREF
      - tap selection into a node that carries no DC current; bridges at v(vdd) levels
      - the trim bench at ss_cold_2v4 with bridges at VDD: all 31 steps >= 0.5 LSB, each switch's on-resistance printed
-     - open (step 6)
+     - closed on the schematic: trim_monotonic met at the five corners through the trim register, 0.9997 LSB at ss_cold_2v4, where the paths read 457 kohm (code 0) to 1.88 Mohm (code 31), each printed (section 7); held open for the layout (step 8) in signoff/pending
    * - DR-10
      - a PTAT-core cell that places the shared arrays fails LVS, separate arrays break the matching
      - high: LVS fails
@@ -391,3 +391,58 @@ work found the cases below.
      - the tc deck sweeps from 125 C down and solves again, from a guess 3 % higher, a point more than 20 mV from the one before; benches/tc.py refuses a sweep whose VREF still bends by more than 1 mV over three 5 C points (the block bends about 50 uV)
      - the same corner then read 482.68 ppm/C (the report's section 4); tests/test_trim.py, test_a_point_off_its_neighbours_refuses_the_sweep (0.99 mV passes, 1.01 mV fails, at either end, in the middle, both signs, both sweeps)
      - closed for the tc bench; in the sizer bench, the other sweep over temperature, such a point would show in dvdt_err_uv_per_c
+
+7. The trim register and the sequencer (step 6)
+-----------------------------------------------
+
+rtl/trim_reg.v, rtl/pwr_seq.v, their Icarus testbenches, the d_cosim models (``make rtl``) and
+the trim and powerup benches were built. The report "The trim register and the power-up
+sequencer" gives the design and every figure. The work found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 24 12 22 24 18
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - D-1
+     - the sequencer raised READY on the clock that latched the code: VREF, read as READY rose, was 1.169 V against 1.236 V settled at tt (5.4 %), because the tap switches were changing over
+     - high: powerup_ready fails at every corner
+     - READY waits SETTLE_CYCLES (8) after the latch
+     - powerup bench at the five corners; pwr_seq_tb counts the settling edges and checks that the host port stays shut during them
+     - closed on the schematic
+   * - D-2
+     - power-on reset went straight to the flops, so its release near a clock edge could leave the sequencer's flops in different states
+     - medium: a start-up that fails now and then in silicon
+     - a two-flop reset synchronizer, asserted at once and released on the clock
+     - pwr_seq_tb, reset released 1 ns, 0.25 ns and 0.05 ns before and 0.25 ns after an edge gives PD on the third edge every time; a copy with one flop fails
+     - closed
+   * - D-3
+     - the startup bench times t99 against VREF at the end of its 200 us case, which has not settled: at fs_cold_5v0 it reads 199 us, while a 700 us probe puts VREF within 1 % of its settled value only from 315 us after PD falls
+     - medium: the startup row's figure is optimistic (the row fails either way)
+     - none yet: the cases would have to run to about 500 us, or the reference be the settled op; the row's pending reason gives the probe's figure
+     - the powerup bench's probe at fs_cold_5v0 (report, section 4)
+     - open
+   * - D-4
+     - ngspice only notes a d_cosim library that it cannot open, exits 0 and runs on with the register's outputs low
+     - high: a model that was never built could still give a figure
+     - the trim bench prints the code on the pins at every slot and trim.py refuses a run whose pins did not carry 32 different codes; the powerup deck finds no READY; the Makefile fails when vlnggen writes no .so
+     - tests/test_trim_bench.py, test_a_missing_model_gives_no_figure (both benches) and test_a_verilog_error_builds_no_model
+     - closed
+   * - D-5
+     - at ss_cold_2v4 the switch path of code 31 reads 1.88 Mohm, so VREF is a high-impedance output: 10 nA drawn from it moves it by about 19 mV
+     - medium: a load on VREF that the specification does not state would spoil it
+     - none: the specification has no output load; the datasheet must say that VREF drives a high-impedance input, or the switches grow
+     - trim bench, ron_max_kohm at the five corners
+     - open
+   * - D-6
+     - with a budget of 256 clocks VREF was 1.75 % off at READY at fs_cold_5v0, because the start-up settles slowly (review table, L-3)
+     - high: powerup_ready fails at one corner
+     - STARTUP_CYCLES 512, 1.6 times the measured settling at 1 MHz; it shrinks when the start-up meets its row
+     - powerup bench at the five corners: at most 0.0004 %
+     - closed on the schematic
+
