@@ -315,7 +315,7 @@ OPEN. The work found the cases below.
    * - L-3
      - the start-up row is missed at every corner: t99 154 to 199 us against 50 us. The loop crosses 0 dB near 5 kHz and TAILG's filter recovers slowly after the start-up lets go
      - high: a binding row fails
-     - none found: eight variants of the filter and the start-up (the report's section 4) gave none under 110 us; a loop crossing near 15 kHz with the same margin needs the mirror's gate capacitance cut or more current in M0 and the load
+     - none found: eight variants of the filter and the start-up (the report's section 4) gave none under 110 us; a second set of seven probes found the crossing tied to the load, whose offset budget keeps it slow, and the start-up's pull on TAILG moving the op-amp's offset while the filter recovers; the fastest probe (a single-device load, 0.34 mV of offset share against the 0.15 mV budget) settled case a in about 75 us
      - startup bench at the five corners and at the four crossings
      - open; bandgap:spec:startup/schematic and bandgap:faults:no_startup in signoff/pending
    * - L-4

@@ -121,6 +121,39 @@ current in M0 lowers the crossing as much as it raises the pole. A faster loop n
 mirror for the same matching (source degeneration, for which the tail's headroom at ss_cold_2v4
 leaves little room) or a smaller load. It is left open in signoff/pending with its figure.
 
+A second set of probes (plain ngspice on edited copies of midvbe_bgr's netlist at tt, the loop
+broken as in the loop bench and case a run from the startup bench's own deck, tree of commit
+5da3673, 2026-12-25; times read on a 10 us grid) looked for where the time goes. On the committed design, case a rings until
+about 110 us and then creeps for another 100 us while TAILG recovers through its filter from the
+0.2 V that the start-up pulled it to: with TAILG 0.05 to 0.2 V low, the larger tail current holds
+va - vb at 3 to 5 mV, which the core turns into 40 to 50 mV of VREF.
+
+| variant | offset (mV, tt) | UGF (kHz) | phase margin (deg) | VREF within 1 % of its op, case a |
+|---|---|---|---|---|
+| committed design | -0.002 | 5.05 | 60.3 | about 225 us after the ramp |
+| load one 54/18 device a side, MN5 252/18, MN6 a copy of the load | -0.003 | 33.3 | 23.1 | about 185 us |
+| the same with 24 CC units | -0.003 | 20.7 | 69.4 | about 75 us |
+| the same without TAILG's filter | -0.003 | 20.9 | 62.3 | never: the start-up's pull on TAILG now drags PGATE, VREF 0.88 V at 400 us |
+| the same with the filter and without the pull on TAILG | -0.003 | 20.7 | 69.4 | never: the tail stays off for 100 us and KICK stays half on, VREF 1.07 V at 400 us |
+| committed load, MN5 one 28/20 device (not a copy of the load), 12 CC units | -0.096 | 16.5 | 52.3 | about 205 us |
+| committed load, MN5 two 56/20 in series, 12 CC units | -0.044 | 14.2 | 52.2 | about 205 us |
+| the same, TAILG joined to PGATE while KICK is high, no pull on TAILG | -0.044 | 14.2 | 52.2 | about 145 us: KICK holds for 45 us and VREF overshoots to 2.38 V |
+
+The loop's crossing is tied to the load. MN5 copies the load at 4.67 times its width, so the loop
+crosses near (gm1 / gm0) times the load's own unity-gain frequency times the core's gain from
+pgate (0.26), and the load mirror's pole sits near 9 kHz. A single-device load is four times
+faster, but at gm/I 18.0 /V against the stack's 9.9 /V (ngspice, 0.375 uA, tt) and an eighth of
+the area its offset share rises from 0.067 mV to about 0.34 mV by the sizer's own formula,
+against the op-amp's 0.15 mV budget. A small MN5 that does not copy the load frees the crossing
+but leaves a systematic offset of 0.04 to 0.1 mV at tt, because the first stage's gain is only
+46 dB. In every faster variant the start-up then sets the time: the pull that switches start-up
+current into the tail also disturbs the tail's current for as long as TAILG's filter takes to
+recover, and the tail's current moves the op-amp's offset. A start-up within 50 us needs the
+three parts changed together: a first stage with more gain (a cascoded load, which the pair's
+0.3 V at ss_cold_2v4 leaves little room for) so that MN5 can be small, a start-up current into
+the tail that does not pass through TAILG, and a kick that ends on the core's current rather
+than on the first stage's. It was not built.
+
 ## 5. Crossings
 
 Run: `signoff sim signoff/crossings.toml iq loop startup --schematic` on the tree of commit
