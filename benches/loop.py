@@ -8,9 +8,12 @@ from __future__ import annotations
 
 import cmath
 import math
-import os
 import sys
 from pathlib import Path
+
+# the project's root, for the post scripts' runner that midvbe/printed.py holds
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from midvbe.printed import run_post  # noqa: E402
 
 COLUMNS = ("frequency", "loop_re", "loop_im")
 DC_PHASE_DEG = 90.0             # widest phase at the lowest frequency of a negative feedback loop
@@ -89,17 +92,7 @@ def figures(freqs: list[float], loop: list[complex]) -> dict[str, float]:
 
 
 def main(argv: list[str]) -> int:
-    run = os.environ.get("SIGNOFF_DIR")
-    try:
-        if not run:
-            raise BenchError("SIGNOFF_DIR is not set")
-        values = figures(*read_loop(Path(run) / "loop.txt"))
-    except BenchError as error:
-        print(f"loop: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run_post("loop", lambda run: figures(*read_loop(run / "loop.txt")), BenchError, digits=6)
 
 
 if __name__ == "__main__":

@@ -3,13 +3,12 @@
 # ----------------------------------------------------------------------------------------------
 from __future__ import annotations
 
-import os
 import sys
 from pathlib import Path
 
 # the project's root, for the reader of print lines that midvbe/printed.py holds
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from midvbe.printed import read_groups  # noqa: E402
+from midvbe.printed import read_groups, run_post  # noqa: E402
 
 REGULATES_V = 1e-3              # |va - vb| of the settled op, or the run is refused
 FIELDS = ("ready_us", "pd_fall_us", "code_ready", "target_code", "vref_ready_v",
@@ -52,17 +51,7 @@ def figures(run: dict[str, float]) -> dict[str, float]:
 
 
 def main(argv: list[str]) -> int:
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    try:
-        if not run_dir:
-            raise BenchError("SIGNOFF_DIR is not set")
-        values = figures(read_run(Path(run_dir) / "powerup.txt"))
-    except BenchError as error:
-        print(f"powerup: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.7g}")
-    return 0
+    return run_post("powerup", lambda run: figures(read_run(run / "powerup.txt")), BenchError)
 
 
 if __name__ == "__main__":

@@ -7,10 +7,13 @@
 from __future__ import annotations
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
+
+# the project's root, for the post scripts' runner that midvbe/printed.py holds
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from midvbe.printed import run_post  # noqa: E402
 
 CASES = ("a", "b", "c")
 WINDOW_PCT = 10.0
@@ -97,17 +100,7 @@ def figures(cases: dict[str, dict[str, float]], reference: float) -> dict[str, f
 
 
 def main(argv: list[str]) -> int:
-    run = os.environ.get("SIGNOFF_DIR")
-    try:
-        if not run:
-            raise BenchError("SIGNOFF_DIR is not set")
-        values = figures(read_cases(Path(run) / "startup.txt"), reference_v())
-    except BenchError as error:
-        print(f"startup: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run_post("startup", lambda run: figures(read_cases(run / "startup.txt"), reference_v()), BenchError, digits=6)
 
 
 if __name__ == "__main__":

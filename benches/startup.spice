@@ -3,6 +3,8 @@
 
 xdut vdd 0 vref vr_ptat pd t0 t1 t2 t3 t4 midvbe_bgr
 
+* Each case runs 500 us past its start, because VREF creeps for some 300 us at fs_cold_5v0 and
+* t99 is timed against VREF at the end of the case.
 * Case a (1) ramps VDD from 0 V over 10 us with PD low and is timed from 10 us. Case b (2)
 * ramps VDD from 0 V with PD high and is timed from PD's fall at 20 us. Case c (3) starts from
 * the operating point, holds PD high from 10 to 30 us and is timed from 30 us.
@@ -44,17 +46,17 @@ foreach case 1 2 3
   if $case eq 1
     set name = a
     set zero = 10e-6
-    tran 0.5u 210u
+    tran 0.5u 510u
   end
   if $case eq 2
     set name = b
     set zero = 20e-6
-    tran 0.5u 220u
+    tran 0.5u 520u
   end
   if $case eq 3
     set name = c
     set zero = 30e-6
-    tran 0.5u 230u
+    tran 0.5u 530u
     let va_vb_mv = (v(xdut.va)[0] - v(xdut.vb)[0]) * 1e3
     let tail_vsd_v = v(vdd)[0] - v(xdut.tail)[0]
     print va_vb_mv tail_vsd_v

@@ -3,13 +3,12 @@
 # ----------------------------------------------------------------------------------------------
 from __future__ import annotations
 
-import os
 import sys
 from pathlib import Path
 
 # the project's root, for the reader of print lines that midvbe/printed.py holds
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from midvbe.printed import read_groups  # noqa: E402
+from midvbe.printed import read_groups, run_post  # noqa: E402
 
 STEP_C = 5.0
 RANGE_C = (-40.0, 125.0)
@@ -94,17 +93,7 @@ def figures(points: list[dict[str, float]]) -> dict[str, float]:
 
 
 def main(argv: list[str]) -> int:
-    run = os.environ.get("SIGNOFF_DIR")
-    try:
-        if not run:
-            raise BenchError("SIGNOFF_DIR is not set")
-        values = figures(read_points(Path(run) / "tc.txt"))
-    except BenchError as error:
-        print(f"tc: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.7g}")
-    return 0
+    return run_post("tc", lambda run: figures(read_points(run / "tc.txt")), BenchError)
 
 
 if __name__ == "__main__":

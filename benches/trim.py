@@ -3,13 +3,12 @@
 # ----------------------------------------------------------------------------------------------
 from __future__ import annotations
 
-import os
 import sys
 from pathlib import Path
 
 # the project's root, for the reader of print lines that midvbe/printed.py holds
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from midvbe.printed import read_groups  # noqa: E402
+from midvbe.printed import read_groups, run_post  # noqa: E402
 
 CODES = 32
 MID_CODE = 16
@@ -75,17 +74,7 @@ def figures(points: list[dict[str, float]]) -> dict[str, float]:
 
 
 def main(argv: list[str]) -> int:
-    run = os.environ.get("SIGNOFF_DIR")
-    try:
-        if not run:
-            raise BenchError("SIGNOFF_DIR is not set")
-        values = figures(read_codes(Path(run) / "trim.txt"))
-    except BenchError as error:
-        print(f"trim: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.7g}")
-    return 0
+    return run_post("trim", lambda run: figures(read_codes(run / "trim.txt")), BenchError)
 
 
 if __name__ == "__main__":

@@ -5,6 +5,9 @@
 from __future__ import annotations
 
 import math
+import os
+import sys
+from collections.abc import Callable
 from pathlib import Path
 
 
@@ -36,3 +39,21 @@ def read_groups(path: Path, fields: tuple[str, ...], error: type[Exception]) -> 
             groups.append({})
         groups[-1][want] = number_value
     return groups
+
+
+def run_post(bench: str, compute: Callable[[Path], dict[str, float]], error: type[Exception],
+             digits: int = 7) -> int:
+    """A post script as signoff runs it: compute takes the run's folder (SIGNOFF_DIR) and gives
+    the figures, printed NAME = VALUE. An error, or no SIGNOFF_DIR, prints one line on stderr,
+    no figure, and returns 1."""
+    run = os.environ.get("SIGNOFF_DIR")
+    try:
+        if not run:
+            raise error("SIGNOFF_DIR is not set")
+        values = compute(Path(run))
+    except error as failure:
+        print(f"{bench}: {failure}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.{digits}g}")
+    return 0

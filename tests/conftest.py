@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------------------------
 # conftest.py: shared fixtures and helpers of the tests
 # ----------------------------------------------------------------------------------------------
+import importlib.util
 import os
 import re
 import shutil
@@ -63,6 +64,35 @@ def ngspice_batch(deck, folder) -> str:
     assert run.returncode == 0, out[-3000:]
     assert "error" not in out.lower() and "warning from checkvalid" not in out.lower(), out[-3000:]
     return out
+
+
+def load_bench(name: str):
+    """benches/NAME.py, a bench's post script, as a module."""
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / f"benches/{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def run_post_main(module, filename, tmp_path, monkeypatch, capsys, text):
+    """A post script's main as signoff runs it, on FILENAME written into tmp_path from text (left
+    out when text is None), from the project's root. Gives the exit code and the captured output."""
+    if text is not None:
+        (tmp_path / filename).write_text(text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.chdir(ROOT)
+    code = module.main([])
+    return code, capsys.readouterr()
+
+
+def assert_refused(module, reader, filename, text, says, tmp_path, monkeypatch, capsys):
+    """The post's reader raises its BenchError matching says on text, and its main then prints
+    no figure and exits non-zero."""
+    (tmp_path / filename).write_text(text)
+    with pytest.raises(module.BenchError, match=says):
+        reader(tmp_path / filename)
+    code, said = run_post_main(module, filename, tmp_path, monkeypatch, capsys, text)
+    assert code != 0 and said.out == ""
 
 
 @pytest.fixture

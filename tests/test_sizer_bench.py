@@ -1,17 +1,14 @@
 # ----------------------------------------------------------------------------------------------
 # test_sizer_bench.py: benches/sizer.py, the sizer bench's figures
 # ----------------------------------------------------------------------------------------------
-import importlib.util
 import math
 import re
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, load_bench
 
-spec = importlib.util.spec_from_file_location("sizer_bench", ROOT / "benches/sizer.py")
-bench = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(bench)
+bench = load_bench("sizer")
 
 TEMPS = [-40.0 + 5 * k for k in range(34)]
 T0, V0, CURVE = 30.0, 1.23, -0.6e-6          # a parabola: V0 at T0, -0.6 uV/C^2

@@ -1,31 +1,21 @@
 # ----------------------------------------------------------------------------------------------
 # test_step4_benches.py: the core's benches and their post scripts
 # ----------------------------------------------------------------------------------------------
-import importlib.util
 import itertools
 import math
 import re
 
 import pytest
 
-from conftest import ROOT, figures_of, ngspice_batch, xschem_netlist
+from conftest import ROOT, figures_of, load_bench, ngspice_batch, run_post_main, xschem_netlist
 
 IDEAL = ROOT / "tests/cases/ideal_bgr/ideal_bgr.spice"
 TWOPOLE = ROOT / "tests/cases/loop_twopole/twopole.spice"
 BOLTZMANN = 1.380649e-23
 
 
-def load(name):
-    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / f"benches/{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-startup = load("startup")
-loop = load("loop")
-
-
+startup = load_bench("startup")
+loop = load_bench("loop")
 
 
 # ---- decks on an ideal block ------------------------------------------------------------------
@@ -195,12 +185,7 @@ def test_startup_window_edges(tmp_path, off_pct, starts):
 
 def run_main(tmp_path, monkeypatch, capsys, text):
     """startup.py as signoff runs it, against the committed design/trim_target.spice."""
-    if text is not None:
-        write_cases(tmp_path, text)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.chdir(ROOT)
-    code = startup.main([])
-    return code, capsys.readouterr()
+    return run_post_main(startup, "startup.txt", tmp_path, monkeypatch, capsys, text)
 
 
 @pytest.mark.parametrize("dead", startup.CASES)

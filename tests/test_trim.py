@@ -1,22 +1,19 @@
 # ----------------------------------------------------------------------------------------------
 # test_trim.py: the trim search and the tc bench's figures
 # ----------------------------------------------------------------------------------------------
-import importlib.util
 import re
 import subprocess
 
 import pytest
 
-from conftest import ROOT, figures_of, ngspice_batch
+from conftest import ROOT, figures_of, load_bench, ngspice_batch, run_post_main
 
 STAIRCASE = ROOT / "tests/cases/trim_staircase"
 STAIR_V0, STAIR_LSB, STAIR_CURVE, STAIR_VA = 1.16, 0.0043, 1e-5, 0.6312
 STEP = re.compile(r"^trim step (\d) at (\S+) C code (\d+) vref (\S+) V va (\S+) V (kept|dropped)$")
 TEMPS = [-40.0 + 5 * k for k in range(34)]
 
-spec = importlib.util.spec_from_file_location("tc_bench", ROOT / "benches/tc.py")
-tc = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(tc)
+tc = load_bench("tc")
 
 
 
@@ -256,12 +253,7 @@ def test_tc_untrimmed_either_side_of_50(tmp_path, tc_ppm):
 
 
 def run_main(tmp_path, monkeypatch, capsys, text):
-    if text is not None:
-        (tmp_path / "tc.txt").write_text(text)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.chdir(ROOT)
-    code = tc.main([])
-    return code, capsys.readouterr()
+    return run_post_main(tc, "tc.txt", tmp_path, monkeypatch, capsys, text)
 
 
 def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):

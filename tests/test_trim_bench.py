@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------------------------
 # test_trim_bench.py: trim and powerup benches and their reductions
 # ----------------------------------------------------------------------------------------------
-import importlib.util
 import math
 import re
 import shutil
@@ -9,18 +8,10 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT, figures_of, ngspice_batch
+from conftest import ROOT, assert_refused, figures_of, load_bench, ngspice_batch, run_post_main
 
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / f"benches/{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-trim = load("trim")
-powerup = load("powerup")
+trim = load_bench("trim")
+powerup = load_bench("powerup")
 
 IDEAL = ROOT / "tests/cases/ideal_trim/ideal_bgr.spice"
 LSB = 4.3e-3
@@ -126,11 +117,7 @@ def test_the_worst_switch_in_both_orders(worst_at):
 
 
 def run_trim_main(tmp_path, monkeypatch, capsys, text):
-    if text is not None:
-        (tmp_path / "trim.txt").write_text(text)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    code = trim.main([])
-    return code, capsys.readouterr()
+    return run_post_main(trim, "trim.txt", tmp_path, monkeypatch, capsys, text)
 
 
 def test_trim_prints_every_figure(tmp_path, monkeypatch, capsys):
@@ -156,12 +143,8 @@ def test_trim_prints_every_figure(tmp_path, monkeypatch, capsys):
     (lambda text: "", "0 lines"),
 ])
 def test_trim_garbled_file_fails(tmp_path, monkeypatch, capsys, edit, says):
-    text = edit(code_lines(even()))
-    (tmp_path / "trim.txt").write_text(text)
-    with pytest.raises(trim.BenchError, match=says):
-        trim.read_codes(tmp_path / "trim.txt")
-    code, said = run_trim_main(tmp_path, monkeypatch, capsys, text)
-    assert code != 0 and said.out == ""
+    assert_refused(trim, trim.read_codes, "trim.txt", edit(code_lines(even())), says, tmp_path,
+                   monkeypatch, capsys)
 
 
 def test_trim_missing_file_fails(tmp_path, monkeypatch, capsys):
@@ -180,11 +163,7 @@ def run_lines(values) -> str:
 
 
 def run_powerup_main(tmp_path, monkeypatch, capsys, text):
-    if text is not None:
-        (tmp_path / "powerup.txt").write_text(text)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    code = powerup.main([])
-    return code, capsys.readouterr()
+    return run_post_main(powerup, "powerup.txt", tmp_path, monkeypatch, capsys, text)
 
 
 @pytest.mark.parametrize("ready_v", [1.2300, 1.2420])
@@ -214,12 +193,8 @@ def test_one_percent_either_way(tmp_path, monkeypatch, capsys, ready_v, passes):
     ({"vref_settled_v": 0.0}, "settled VREF is 0"),
 ])
 def test_powerup_wrong_sequence_fails(tmp_path, monkeypatch, capsys, change, says):
-    text = run_lines(GOOD_RUN | change)
-    (tmp_path / "powerup.txt").write_text(text)
-    with pytest.raises(powerup.BenchError, match=says):
-        powerup.read_run(tmp_path / "powerup.txt")
-    code, said = run_powerup_main(tmp_path, monkeypatch, capsys, text)
-    assert code != 0 and said.out == ""
+    assert_refused(powerup, powerup.read_run, "powerup.txt", run_lines(GOOD_RUN | change), says,
+                   tmp_path, monkeypatch, capsys)
 
 
 @pytest.mark.parametrize("edit, says", [
@@ -230,12 +205,8 @@ def test_powerup_wrong_sequence_fails(tmp_path, monkeypatch, capsys, change, say
     (lambda text: "", "0 lines"),
 ])
 def test_powerup_garbled_file_fails(tmp_path, monkeypatch, capsys, edit, says):
-    text = edit(run_lines(GOOD_RUN))
-    (tmp_path / "powerup.txt").write_text(text)
-    with pytest.raises(powerup.BenchError, match=says):
-        powerup.read_run(tmp_path / "powerup.txt")
-    code, said = run_powerup_main(tmp_path, monkeypatch, capsys, text)
-    assert code != 0 and said.out == ""
+    assert_refused(powerup, powerup.read_run, "powerup.txt", edit(run_lines(GOOD_RUN)), says,
+                   tmp_path, monkeypatch, capsys)
 
 
 def test_powerup_missing_file_fails(tmp_path, monkeypatch, capsys):
@@ -262,10 +233,8 @@ def ideal_deck(bench, tmp_path, so_dir=None, **params) -> object:
     return deck
 
 
-def run_post(module, name, tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    code = module.main([])
-    said = capsys.readouterr()
+def post_figures(module, tmp_path, monkeypatch, capsys):
+    code, said = run_post_main(module, None, tmp_path, monkeypatch, capsys, None)
     assert code == 0, said.err
     return figures_of(said.out)
 
@@ -277,7 +246,7 @@ def test_trim_deck_loads_every_code_in_order(tmp_path, monkeypatch, capsys):
     deck = ideal_deck("trim", tmp_path, on_at=2.0, tap_base=BASE, tap_lsb=LSB,
                       r_switch=50e3, vref_tau=0.5e-6, tail_vsd=0.9)
     ngspice_batch(deck, tmp_path)
-    got = run_post(trim, "trim", tmp_path, monkeypatch, capsys)
+    got = post_figures(trim, tmp_path, monkeypatch, capsys)
     assert got["step_min_lsb"] == pytest.approx(1.0, abs=1e-3)
     assert got["lsb_mv"] == pytest.approx(LSB * 1e3, rel=1e-3)
     # 20 nA through 50 kohm is 1 mV, read to the microvolt
@@ -296,7 +265,7 @@ def test_powerup_deck_by_hand(tmp_path, monkeypatch, capsys):
     deck = ideal_deck("powerup", tmp_path, on_at=2.0, tap_base=1.2, tap_lsb=0.0,
                       r_switch=50e3, vref_tau=100e-6, tail_vsd=0.9)
     ngspice_batch(deck, tmp_path)
-    got = run_post(powerup, "powerup", tmp_path, monkeypatch, capsys)
+    got = post_figures(powerup, tmp_path, monkeypatch, capsys)
     assert got["pd_fall_us"] == pytest.approx(4.60, abs=0.05)
     assert got["ready_us"] == pytest.approx(530.60, abs=0.05)
     assert got["vref_settled_v"] == pytest.approx(1.2, rel=1e-9)
@@ -313,9 +282,7 @@ def test_a_missing_model_gives_no_figure(tmp_path, monkeypatch, capsys, bench, m
     run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
                          text=True)
     assert "cannot open shared object file" in run.stdout + run.stderr
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    code = module.main([])
-    said = capsys.readouterr()
+    code, said = run_post_main(module, None, tmp_path, monkeypatch, capsys, None)
     assert code != 0 and said.out == ""
 
 
