@@ -34,7 +34,7 @@ reading (section 3) has one row below. A row is closed only when its test or run
      - high: a failing mode is not run
      - the startup bench judges every case
      - both cases <= 50 us at every corner; no_startup fails case (b)
-     - every case judged, one t99 printed (the largest); missed at every corner, 154 to 199 us (section 5): open
+     - every case judged, one t99 printed (the largest); missed at every corner, 167 to 363 us with cases of 500 us (sections 5 and 7): open
    * - DR-4
      - a +-4.8 % trim restores a +10 % ratio fault, so tc_trimmed never catches it
      - high: a fault passes
@@ -313,7 +313,7 @@ OPEN. The work found the cases below.
      - loop bench 37.3 dB and va_vb -0.0112 mV at ff_hot_5v0
      - closed on the schematic
    * - L-3
-     - the start-up row is missed at every corner: t99 154 to 199 us against 50 us. The loop crosses 0 dB near 5 kHz and TAILG's filter recovers slowly after the start-up lets go
+     - the start-up row is missed at every corner: t99 167 to 363 us against 50 us (154 to 199 us with the first 200 us cases, D-3). The loop crosses 0 dB near 5 kHz and TAILG's filter recovers slowly after the start-up lets go
      - high: a binding row fails
      - none found: eight variants of the filter and the start-up (the report's section 4) gave none under 110 us; a second set of seven probes found the crossing tied to the load, whose offset budget keeps it slow, and the start-up's pull on TAILG moving the op-amp's offset while the filter recovers; the fastest probe (a single-device load, 0.34 mV of offset share against the 0.15 mV budget) settled case a in about 75 us
      - startup bench at the five corners and at the four crossings
@@ -422,11 +422,11 @@ sequencer" gives the design and every figure. The work found the cases below.
      - pwr_seq_tb, reset released 1 ns, 0.25 ns and 0.05 ns before and 0.25 ns after an edge gives PD on the third edge every time; a copy with one flop fails
      - closed
    * - D-3
-     - the startup bench times t99 against VREF at the end of its 200 us case, which has not settled: at fs_cold_5v0 it reads 199 us, while a 700 us probe puts VREF within 1 % of its settled value only from 315 us after PD falls
-     - medium: the startup row's figure is optimistic (the row fails either way)
-     - none yet: the cases would have to run to about 500 us, or the reference be the settled op; the row's pending reason gives the probe's figure
-     - the powerup bench's probe at fs_cold_5v0 (report, section 4)
-     - open
+     - the startup bench timed t99 against VREF at the end of its 200 us case, which had not settled: at fs_cold_5v0 it read 199 us, while a 700 us probe puts VREF within 1 % of its settled value only from 315 us after PD falls
+     - medium: the startup row's figure was optimistic (the row fails either way)
+     - each case runs 500 us past its start
+     - startup bench at the five corners (``signoff sim signoff/bandgap.toml startup --schematic`` on commit a9eaf21): 166.8 us (sf_hot_2v4) to 362.7 us (fs_cold_5v0, case a), where the probe gave 315 us for case b and the bench 313.0 us
+     - closed; the row stays missed (L-3)
    * - D-4
      - ngspice only notes a d_cosim library that it cannot open, exits 0 and runs on with the register's outputs low
      - high: a model that was never built could still give a figure

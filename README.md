@@ -208,7 +208,8 @@ regulate, and each that regulates also prints va_vb_mv and tail_vsd_v.
 
 The project's own rows print as stretch rows, and [[goal]] entries in signoff/bandgap.toml gate
 loop_pm, va_vb and tail_vsd on the schematic. In the run of commit d749cbd every row is met on
-the schematic except startup, whose t99 reads 154 to 199 us against 50 us, and the op-amp's
+the schematic except startup, whose t99 reads 154 to 199 us against 50 us (167 to 363 us since its
+cases run 500 us, commit a9eaf21), and the op-amp's
 offset, sigma 0.158 mV against a budget of 0.15 mV. The phase margin reads 58.2 to 62.1 degrees.
 doc/reports/regulating-loop.md gives the design, every figure, the start-up variants tried and
 the crossings study (`signoff sim signoff/crossings.toml iq loop startup --schematic`).

@@ -83,7 +83,11 @@ tests/test_step4_benches.py (an ideal two-stage loop under the same probe).
 
 ## 4. Start-up
 
-The start-up row is missed at every corner: t99 is 154 to 199 us against 50 us. The loop crosses
+The start-up row is missed at every corner: t99 is 154 to 199 us against 50 us in the run of
+section 3, whose cases lasted 200 us and were timed against a VREF that had not settled. With
+cases of 500 us (`signoff sim signoff/bandgap.toml startup --schematic` on commit a9eaf21) t99
+reads 226.6 us at tt, 243.6 at ss_cold_2v4, 238.3 at ff_hot_5v0, 166.8 at sf_hot_2v4 and 362.7
+at fs_cold_5v0 (case a). The loop crosses
 0 dB near 5 kHz, so its time constant is about 32 us, and after the start-up lets go TAILG
 recovers through its 35 us filter from near VSS while the tail current, and with it the first
 stage's balance, drifts. The op-amp's tail itself reaches 95 % of its final value within 1.7 to

@@ -110,9 +110,9 @@ regulate.
 With a budget of 256 cycles, READY rose at 274.62 us and VREF read 1.75 % low at fs_cold_5v0
 and 0.59 % at ss_cold_2v4 (run of the same bench before the budget was raised). A probe of
 fs_cold_5v0 carried on to 700 us put VREF within 1 % of its settled value from 329 us after the
-start of the ramp, 315 us after PD fell, and within 0.5 % from 365 us. The start-up row's 199 us
-at that corner is read against VREF at the end of its 200 us case, which had not settled
-(section 5 of the review table, D-3).
+start of the ramp, 315 us after PD fell, and within 0.5 % from 365 us. The startup bench read 199 us at
+that corner with cases of 200 us, against a VREF that had not settled; its cases now run 500 us
+and read 313.0 us there for case b and 362.7 us for case a (review table, D-3).
 
 The READY time is the budget, not the block's start-up, and it will shrink when the start-up
 meets its row. tests/test_trim_bench.py runs both decks on an ideal block through the built
