@@ -315,7 +315,7 @@ OPEN. The work found the cases below.
    * - L-3
      - the start-up row is missed at every corner: t99 167 to 363 us against 50 us (154 to 199 us with the first 200 us cases, D-3). The loop crosses 0 dB near 5 kHz and TAILG's filter recovers slowly after the start-up lets go
      - high: a binding row fails
-     - none found: eight variants of the filter and the start-up (the report's section 4) gave none under 110 us; a second set of seven probes found the crossing tied to the load, whose offset budget keeps it slow, and the start-up's pull on TAILG moving the op-amp's offset while the filter recovers; the fastest probe (a single-device load, 0.34 mV of offset share against the 0.15 mV budget) settled case a in about 75 us
+     - none found: eight variants of the filter and the start-up (the report's section 4) gave none under 110 us; a second set of ten probes found the crossing tied to the load, whose offset budget keeps it slow, and the start-up's pull on TAILG moving the op-amp's offset while the filter recovers; the fastest probe (a single-device load, 0.34 mV of offset share against the 0.15 mV budget) settled case a in about 75 us
      - startup bench at the five corners and at the four crossings
      - open; bandgap:spec:startup/schematic and bandgap:faults:no_startup in signoff/pending
    * - L-4
@@ -445,4 +445,9 @@ sequencer" gives the design and every figure. The work found the cases below.
      - STARTUP_CYCLES 512, 1.6 times the measured settling at 1 MHz; it shrinks when the start-up meets its row
      - powerup bench at the five corners: at most 0.0004 %
      - closed on the schematic
-
+   * - D-7
+     - the host's port is opened by the registered READY, so a host load on the clock at which EN is sampled low is still taken; EN itself enters the state machine unsynchronized
+     - low: the host owns EN and its port, in the sequencer's clock domain
+     - none: EN is specified as coming from the clock's domain (report, section 1)
+     - reading of rtl/pwr_seq.v; pwr_seq_tb checks EN low and a re-run
+     - open

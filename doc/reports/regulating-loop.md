@@ -125,9 +125,9 @@ current in M0 lowers the crossing as much as it raises the pole. A faster loop n
 mirror for the same matching (source degeneration, for which the tail's headroom at ss_cold_2v4
 leaves little room) or a smaller load. It is left open in signoff/pending with its figure.
 
-A second set of probes (plain ngspice on edited copies of midvbe_bgr's netlist at tt, the loop
-broken as in the loop bench and case a run from the startup bench's own deck, tree of commit
-5da3673, 2026-12-25; times read on a 10 us grid) looked for where the time goes. On the committed design, case a rings until
+A second set of ten probes (plain ngspice on edited copies of midvbe_bgr's netlist at tt, the loop
+broken as in the loop bench and case a run from the startup bench's own deck, on the netlists of
+commit 5da3673, which later commits leave unchanged, 2026-12-25; times read on a 10 us grid) looked for where the time goes. On the committed design, case a rings until
 about 110 us and then creeps for another 100 us while TAILG recovers through its filter from the
 0.2 V that the start-up pulled it to: with TAILG 0.05 to 0.2 V low, the larger tail current holds
 va - vb at 3 to 5 mV, which the core turns into 40 to 50 mV of VREF.
@@ -142,6 +142,8 @@ va - vb at 3 to 5 mV, which the core turns into 40 to 50 mV of VREF.
 | committed load, MN5 one 28/20 device (not a copy of the load), 12 CC units | -0.096 | 16.5 | 52.3 | about 205 us |
 | committed load, MN5 two 56/20 in series, 12 CC units | -0.044 | 14.2 | 52.2 | about 205 us |
 | the same, TAILG joined to PGATE while KICK is high, no pull on TAILG | -0.044 | 14.2 | 52.2 | about 145 us: KICK holds for 45 us and VREF overshoots to 2.38 V |
+| the same, with start-up current pushed into the tail by an NMOS follower (2/0.5 or 10/0.5) on KICK | -0.044 | 14.2 | 52.2 | about 290 or 240 us: KICK lets go by 20 us, but the tail's current, set through TAILG's filter while PGATE sits high, stays low, so v1 slews at some 5 mV/us with va - vb held at 40 mV |
+| the same, the tail biased from its own diode and 87 res_xhigh_po units (no filter, no TAILG from PGATE), 18 CC units | -0.030 | 13.6 | 56.7 | about 175 us: KICK lets go at 15 us with TAILG already at 1.87 V, but v1 starts near 0.1 V and slews at some 6.5 mV/us with va - vb held at 40 mV |
 
 The loop's crossing is tied to the load. MN5 copies the load at 4.67 times its width, so the loop
 crosses near (gm1 / gm0) times the load's own unity-gain frequency times the core's gain from
@@ -152,11 +154,13 @@ against the op-amp's 0.15 mV budget. A small MN5 that does not copy the load fre
 but leaves a systematic offset of 0.04 to 0.1 mV at tt, because the first stage's gain is only
 46 dB. In every faster variant the start-up then sets the time: the pull that switches start-up
 current into the tail also disturbs the tail's current for as long as TAILG's filter takes to
-recover, and the tail's current moves the op-amp's offset. A start-up within 50 us needs the
-three parts changed together: a first stage with more gain (a cascoded load, which the pair's
+recover, and the tail's current moves the op-amp's offset. A start-up within 50 us needs these
+parts changed together: the op-amp's tail biased from something that does not wait for the loop
+it closes, a first stage with more gain (a cascoded load, which the pair's
 0.3 V at ss_cold_2v4 leaves little room for) so that MN5 can be small, a start-up current into
-the tail that does not pass through TAILG, and a kick that ends on the core's current rather
-than on the first stage's. It was not built.
+the tail that does not pass through TAILG, a kick that ends on the core's current rather
+than on the first stage's, and v1 held near its operating level while the kick lasts, so that the
+first stage does not have to slew it up afterwards. It was not built.
 
 ## 5. Crossings
 
