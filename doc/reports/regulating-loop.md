@@ -145,6 +145,12 @@ va - vb at 3 to 5 mV, which the core turns into 40 to 50 mV of VREF.
 | the same, with start-up current pushed into the tail by an NMOS follower (2/0.5 or 10/0.5) on KICK | -0.044 | 14.2 | 52.2 | about 290 or 240 us: KICK lets go by 20 us, but the tail's current, set through TAILG's filter while PGATE sits high, stays low, so v1 slews at some 5 mV/us with va - vb held at 40 mV |
 | the same, the tail biased from its own diode and 87 res_xhigh_po units (no filter, no TAILG from PGATE), 18 CC units | -0.030 | 13.6 | 56.7 | about 175 us: KICK lets go at 15 us with TAILG already at 1.87 V, but v1 starts near 0.1 V and slews at some 6.5 mV/us with va - vb held at 40 mV |
 
+Five more probes on the last variant gave 115 to 175 us. Joining v1 to x1 while KICK is high
+(115 us) did not hold v1 up, because the overshoot of VREF after the kick drives v1 down to
+0.1 V anyway. With MDET's source on VSS, so that KICK follows VR_PTAT alone, and MKICK as a
+stack of 4, 10 or 20 devices, KICK fires again each time VREF dips, and VREF swings between 0.7
+and 2.5 V for some 100 us.
+
 The loop's crossing is tied to the load. MN5 copies the load at 4.67 times its width, so the loop
 crosses near (gm1 / gm0) times the load's own unity-gain frequency times the core's gain from
 pgate (0.26), and the load mirror's pole sits near 9 kHz. A single-device load is four times
