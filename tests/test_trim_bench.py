@@ -116,6 +116,19 @@ def test_the_worst_switch_in_both_orders(worst_at):
     assert got["ron_max_kohm"] == pytest.approx(45.0) and got["ron_max_code"] == worst_at
 
 
+@pytest.mark.parametrize("first, second", [(-4e-6, 3e-6), (3e-6, -4e-6), (4e-6, -3e-6)])
+def test_the_worst_loop_error_with_its_sign_in_both_orders(first, second):
+    va_vb = [1e-7] * 32
+    va_vb[5], va_vb[26] = first, second
+    tail = [0.8] * 32
+    tail[5], tail[26] = (0.60, 0.55) if first < 0 else (0.55, 0.60)
+    points = [dict(zip(trim.FIELDS, (code, code, volt, va_vb[code], tail[code], 40e3)))
+              for code, volt in enumerate(even())]
+    got = trim.figures(points)
+    worst = first if abs(first) > abs(second) else second
+    assert got["va_vb_mv"] == pytest.approx(worst * 1e3) and got["tail_vsd_v"] == pytest.approx(0.55)
+
+
 def run_trim_main(tmp_path, monkeypatch, capsys, text):
     return run_post_main(trim, "trim.txt", tmp_path, monkeypatch, capsys, text)
 
