@@ -120,3 +120,19 @@ models: the trim deck reads every step as one LSB and a 50 kohm path as 50.0 koh
 powerup deck reads READY at 530.60 us and an error of exp(-526 / 100) = 0.52 % for a VREF that
 rises with a 100 us time constant from PD's fall, both worked out by hand from the edge counts
 of section 1.
+
+## 5. Crossings
+
+Run: `signoff sim signoff/crossings.toml trim powerup --schematic` on the tree of commit
+9711d3c, 2026-12-25, at the corners that the specification's ranges allow beyond the locked
+ones (report "The regulating loop on the schematic", section 5).
+
+| corner | step_min_lsb | LSB (mV) | worst switch path (kohm, code) | vref_at_ready_err_pct |
+|---|---|---|---|---|
+| ss_cold_5v0 | 0.9994 | 3.363 | 24.95 (30) | 0.0026 |
+| ff_hot_2v4 | 0.9990 | 5.713 | 87.3 (0) | 0.0000 |
+| ff_hot_5v0_rhigh | 0.9987 | 5.713 | 33.1 (22) | 0.0010 |
+| ss_cold_2v4_rlow | 0.9997 | 3.353 | 1895.3 (31) | 0.0001 |
+
+Both rows hold at every crossing. The switch paths are weakest at ss_cold_2v4 with low
+resistors, 1.90 Mohm at code 31, as at the locked corner ss_cold_2v4 (D-5).
