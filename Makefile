@@ -81,17 +81,14 @@ RTL     := $(wildcard rtl/*.v)
 
 rtl: build/rtl/trim_reg.so build/rtl/pwr_seq.so
 
-build/rtl/trim_reg.so: rtl/trim_reg.v
+# One model a top module, named after it: vlnggen names the .so after its first source, so the
+# top's own file leads and the other sources follow.
+build/rtl/%.so: $(RTL)
 	mkdir -p build/rtl
-	rm -rf $@ build/rtl/trim_reg_obj_dir
-	cd build/rtl && ngspice -b $(VLNGGEN) -- --top-module trim_reg ../../rtl/trim_reg.v > trim_reg.vlnggen.log 2>&1
-	test -s $@ || { tail -20 build/rtl/trim_reg.vlnggen.log; echo "vlnggen wrote no $@"; exit 1; }
-
-build/rtl/pwr_seq.so: rtl/pwr_seq.v rtl/trim_reg.v
-	mkdir -p build/rtl
-	rm -rf $@ build/rtl/pwr_seq_obj_dir
-	cd build/rtl && ngspice -b $(VLNGGEN) -- --top-module pwr_seq ../../rtl/pwr_seq.v ../../rtl/trim_reg.v > pwr_seq.vlnggen.log 2>&1
-	test -s $@ || { tail -20 build/rtl/pwr_seq.vlnggen.log; echo "vlnggen wrote no $@"; exit 1; }
+	rm -rf $@ build/rtl/$*_obj_dir
+	cd build/rtl && ngspice -b $(VLNGGEN) -- --top-module $* ../../rtl/$*.v \
+	  $(patsubst %,../../%,$(filter-out rtl/$*.v,$(RTL))) > $*.vlnggen.log 2>&1
+	test -s $@ || { tail -20 build/rtl/$*.vlnggen.log; echo "vlnggen wrote no $@"; exit 1; }
 
 # Icarus testbenches of rtl/tb/, each printing PASS or FAIL lines; any FAIL, or no PASS, fails.
 rtl-test:

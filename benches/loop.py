@@ -92,7 +92,8 @@ def figures(freqs: list[float], loop: list[complex]) -> dict[str, float]:
 
 
 def main(argv: list[str]) -> int:
-    return run_post("loop", lambda run: figures(*read_loop(run / "loop.txt")), BenchError, digits=6)
+    return run_post("loop", lambda run: figures(*read_loop(run / "loop.txt")), BenchError,
+                    digits=6)
 
 
 if __name__ == "__main__":

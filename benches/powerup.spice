@@ -8,7 +8,9 @@ xdut vdd 0 vref vr_ptat pd t0 t1 t2 t3 t4 midvbe_bgr
 * The transient ramps VDD from 0 V with the sequencer in power-on reset. The settled value is then
 * an op with the block's pins held where the sequencer leaves them (settle = 1): PD low and the
 * target code.
-.param settle = 0
+.param settle   = 0
+.param ramp_end = 10e-6
+.csparam ramp_end = {ramp_end}
 .param bit0   = {target_code - 2 * floor(target_code / 2)}
 .param bit1   = {floor(target_code / 2) - 2 * floor(target_code / 4)}
 .param bit2   = {floor(target_code / 4) - 2 * floor(target_code / 8)}
@@ -16,7 +18,7 @@ xdut vdd 0 vref vr_ptat pd t0 t1 t2 t3 t4 midvbe_bgr
 .param bit4   = {floor(target_code / 16) - 2 * floor(target_code / 32)}
 
 * ---- supply, 1 MHz clock, power-on reset released at 12 us, EN high
-vvdd  vdd    0 pwl(0 {settle * vdd} 10u {vdd})
+vvdd  vdd    0 pwl(0 {settle * vdd} {ramp_end} {vdd})
 vclk  clk_a  0 pulse(0 1 0.5u 0.1u 0.1u 0.4u 1u)
 vpor  por_a  0 pwl(0 0 12u 0 12.1u 1)
 ven   en_a   0 dc 1
@@ -66,8 +68,8 @@ meas tran t1_ready find v(t1_l) at = $&after
 meas tran t2_ready find v(t2_l) at = $&after
 meas tran t3_ready find v(t3_l) at = $&after
 meas tran t4_ready find v(t4_l) at = $&after
-let ready_us = (ready_s - 10e-6) * 1e6
-let pd_fall_us = (pd_fall_s - 10e-6) * 1e6
+let ready_us = (ready_s - const.ramp_end) * 1e6
+let pd_fall_us = (pd_fall_s - const.ramp_end) * 1e6
 let code_ready = t0_ready + 2 * t1_ready + 4 * t2_ready + 8 * t3_ready + 16 * t4_ready
 let target_code = const.target_code
 print ready_us >> powerup.txt

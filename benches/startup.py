@@ -100,7 +100,9 @@ def figures(cases: dict[str, dict[str, float]], reference: float) -> dict[str, f
 
 
 def main(argv: list[str]) -> int:
-    return run_post("startup", lambda run: figures(read_cases(run / "startup.txt"), reference_v()), BenchError, digits=6)
+    return run_post("startup",
+                    lambda run: figures(read_cases(run / "startup.txt"), reference_v()),
+                    BenchError, digits=6)
 
 
 if __name__ == "__main__":

@@ -47,13 +47,17 @@ def read_codes(path: Path) -> list[dict[str, float]]:
 
 # ---- figures
 
-def step_min_lsb(volts: list[float]) -> float:
-    """The smallest of the 31 steps, in units of the mean step (VREF(31) - VREF(0)) / 31. A
-    string that falls from code 0 to code 31 has a negative mean step, and reads at or below
-    -1 LSB."""
+def mean_step(volts: list[float]) -> float:
+    """The LSB: (VREF(31) - VREF(0)) / 31."""
     if len(volts) != CODES:
         raise BenchError(f"{len(volts)} codes, not {CODES}")
-    lsb = (volts[-1] - volts[0]) / (CODES - 1)
+    return (volts[-1] - volts[0]) / (CODES - 1)
+
+
+def step_min_lsb(volts: list[float]) -> float:
+    """The smallest of the 31 steps, in units of the mean step. A string that falls from code 0
+    to code 31 has a negative mean step, and reads at or below -1 LSB."""
+    lsb = mean_step(volts)
     if lsb == 0:
         raise BenchError("VREF is the same at code 0 and code 31")
     return min(after - before for before, after in zip(volts, volts[1:])) / abs(lsb)
@@ -65,7 +69,7 @@ def figures(points: list[dict[str, float]]) -> dict[str, float]:
     worst_error = max(points, key=lambda point: abs(point["va_vb_v"]))
     each = {f"ron_code{int(point['code']):02d}_kohm": point["ron_ohm"] / 1e3 for point in points}
     return {"step_min_lsb": step_min_lsb(volts),
-            "lsb_mv": (volts[-1] - volts[0]) / (CODES - 1) * 1e3,
+            "lsb_mv": mean_step(volts) * 1e3,
             "range_pct": (volts[-1] - volts[0]) / volts[MID_CODE] * 100,
             "ron_max_kohm": worst_switch["ron_ohm"] / 1e3,
             "ron_max_code": worst_switch["code"],

@@ -8,13 +8,19 @@ vpd  pd  0 dc 0
 
 * ---- serial load of codes 0 to 31, one 20 us slot each
 * In slot n, from t_first + n x 20 us, six clock cycles shift code n in MSB first and latch it;
-* VREF and the selected tap are read at 13.5 us and again at 19.5 us with itest drawn from VREF.
+* VREF and the selected tap are read at hold_at and again at test_at with itest drawn from VREF.
 * The controls change on the clock's falling edges, where its piecewise-linear corners make the
 * time steps.
 .param t_first = 10e-6
 .param slot    = 20e-6
+.param hold_at = 13.5e-6
+.param test_at = 19.5e-6
 .param itest   = 20e-9
-.csparam itest = {itest}
+.csparam t_first = {t_first}
+.csparam slot    = {slot}
+.csparam hold_at = {hold_at}
+.csparam test_at = {test_at}
+.csparam itest   = {itest}
 
 .func slot_of(t)   {floor((t - t_first) / slot)}
 .func into(t)      {t - t_first - slot * slot_of(t)}
@@ -23,7 +29,7 @@ vpd  pd  0 dc 0
 
 vclk  clk_a  0 pwl(0 0 0.45u 0 0.55u 1 0.9u 1 1u 0 1.45u 0 1.55u 1 1.9u 1 2u 0 2.45u 0 2.55u 1
 +                  2.9u 1 3u 0 3.45u 0 3.55u 1 3.9u 1 4u 0 4.45u 0 4.55u 1 4.9u 1 5u 0 5.45u 0
-+                  5.55u 1 5.9u 1 6u 0 20u 0) td=10u r=0
++                  5.55u 1 5.9u 1 6u 0 {slot} 0) td={t_first} r=0
 vrst  rstn_a 0 pwl(0 0 2u 0 2.1u 1)
 bsen  sen_a  0 v = (loading(time) && into(time) < 5e-6) ? 1 : 0
 bld   ld_a   0 v = (loading(time) && into(time) >= 5e-6 && into(time) < 6e-6) ? 1 : 0
@@ -44,7 +50,7 @@ bt3 t3 0 v = v(vdd) * v(t3_l)
 bt4 t4 0 v = v(vdd) * v(t4_l)
 
 * test current for the on-resistance of the switch path, late in each slot
-vtest  test_a 0 pwl(0 0 14u 0 14.5u 1 19.5u 1 20u 0) td=10u r=0
+vtest  test_a 0 pwl(0 0 14u 0 14.5u 1 {test_at} 1 {slot} 0) td={t_first} r=0
 bitest vref   0 i = itest * v(test_a)
 
 * At reltol 1e-4 the VREF of every code read the same to 1 uV as at 1e-5 (tt), a thousandth of
@@ -58,15 +64,16 @@ option numdgt=9
 shell rm -f trim.txt
 alterparam temp_c = $temp
 reset
-tran 2u 650u
+let stop = const.t_first + 32 * const.slot
+tran 2u $&stop
 
 * one group a code: the code on the pins, VREF, loop error, tail VSD and the switch path's
 * resistance
 let index = 0
 while index lt 32
-  let start = 10e-6 + index * 20e-6
-  let hold = start + 13.5e-6
-  let test = start + 19.5e-6
+  let start = const.t_first + index * const.slot
+  let hold = start + const.hold_at
+  let test = start + const.test_at
   meas tran vref_hold find v(vref) at = $&hold
   meas tran vref_test find v(vref) at = $&test
   meas tran tap_hold find v(xdut.tap$&index) at = $&hold
