@@ -4,7 +4,7 @@ Design review of Midvbe
 1. Review table
 ---------------
 
-Every finding of the design review of the plan (DR-1 to DR-15) and every case of the second
+Every finding of the design review of the plan (DR-1 to DR-22) and every case of the second
 reading (section 3) has one row below. A row is closed only when its test or run has passed.
 
 .. list-table::
@@ -107,6 +107,48 @@ reading (section 3) has one row below. A row is closed only when its test or run
      - Q1 as m1 units (at least 4) and Q2 as 8 m1 units in one common centroid
      - row pnpmm_nonptat on the extracted midvbe_pnp8 (40 samples, sigma of the non-PTAT part <= 100 uV); test_pnpmm_sigma_against_the_card in tests/test_benches.py (within 30 % of the card's IS and XTI terms); mctc
      - array half closed: midvbe_pnp8 drawn as 4:32, pnpmm_nonptat met at 99.46 uV (85.1 uV over 300 samples) in the run of the report "The central cells after extraction", section 2; the sizer now chooses m1 = 8 (section 4, and that report's section 3); mctc open (step 7)
+   * - DR-16
+     - the loop of step 4 starts in 167 to 363 us against 50 us; 25 probe variants of its topology gave no case a under 75 us
+     - high: a binding row fails
+     - three candidates compared on probe decks (report "The loop for a 50 us start-up"); candidate C's loop at the present current (c1) chosen
+     - the startup bench at the five corners and the four crossings, t99 at or under 40 us as the target; fault no_startup caught
+     - study done: c1 starts in 26.5 to 43.6 us at tt, ss_cold_2v4 and fs_cold_5v0 on its probe, 36.7 us at ss_cold_5v0 with a step of 0.1 us (that report, section 2); open until the loop is in the design (step 4b)
+   * - DR-17
+     - the trim step of 0.35 % leaves sf_hot_2v4 one code from its optimum, 28.69 ppm/C
+     - medium: spends the TC margin
+     - the step at or under 0.15 %, the range from the measured spread
+     - tc_trimmed at the five corners on the new step; the sizer reports the step and its TC cost
+     - open (step 7)
+   * - DR-18
+     - with R1 of three units the resistors' mismatch needs more range than 31 steps of 0.15 % span
+     - medium: the range or the step misses
+     - R1 from at least 12 units in series-parallel; the range wins where the spread needs more, with its TC cost reported
+     - the measured spread of step 7 against the sizer's prediction; ratio_plus_10pct again
+     - open (step 7)
+   * - DR-19
+     - candidate A's start-up current into the tail ending with the kick leaves the pair's 44 pC to a 0.75 uA tail: some 59 us at ss_cold_2v4
+     - high: the startup row fails
+     - the start-up current into the tail stays on until the first stage carries current
+     - the tail's time to 95 % in cases a and b at ss_cold_2v4
+     - measured: a1 38.1 and 40.2 us; the chosen c1 23.3 and 24.8 us, because the NMOS follower of its tail clamp cannot reach the tail's 1.9 V from 2.4 V at -40 C (the report's section 5; S4-4): open for step 4b
+   * - DR-20
+     - raising the core's current 1.5 to 2 times puts the supply current at 18.6 to 24.8 uA at ff_hot_5v0, against 20 uA in the plan and 22 uA in the sizer
+     - medium: a target missed, and two caps
+     - one cap of 20 uA at every corner, every leg counted; C's factor bounded by it
+     - a goal on iq_3v3 at 20 uA; the sizer's predicted iq at each corner beside the bench's
+     - measured on the probes: c2 (1.5 times) 20.61 uA at ff_hot_5v0 and 3.3 V, so C is taken at the present current, c1 16.41 uA; the goal and the sizer's cap wait for step 4b: open
+   * - DR-21
+     - mctc and mc as planned add some 24 minutes to CI on 2 cores
+     - medium: CI overruns its budget
+     - mctc sweeps the trimmed code only; mc judges one op at 2.4 V; start-up cases back to 200 us once t99 is 40 us or less
+     - the CI time on 2 cores in each step's closing note
+     - open (steps 4b and 7)
+   * - DR-22
+     - candidate A's cascode takes headroom from the input pair at ss_cold_2v4, or a lower load VGS raises the load's offset share
+     - medium: offset or headroom budget missed
+     - the pair's VSD and the cascode's VDS printed, with goals, for the chosen loop if A
+     - two goals in signoff/bandgap.toml for the chosen loop, if A
+     - measured on a1: pair VSD 0.835 and 0.821 V, the cascode's VDS 0.807 and 0.816 V at ss_cold_2v4 and ss_cold_2v4_rlow, the load's share 0.055 mV; A is not chosen (the report's section 3): open until step 4b builds the choice
    * - Case 1
      - a dead start-up case hidden by the other case's figure
      - high: a fault passes
@@ -235,7 +277,7 @@ The work found the cases below. Each has a row in the table that follows.
    * - S-1
      - a ``.dc temp`` sweep of midvbe_bgr falls back to gmin stepping at some steps, and there the kit's res_xhigh_po body (a resistor whose value is an expression of its own voltage) can leave a node near -7e7 V in a solution that ngspice accepts: VREF read 0.90 V at -35 C, and dvdt 32462 uV/C (whole ``signoff run signoff/bandgap.toml`` on the working tree of 2026-12-25 before commit effc8fa, with that tree's ``.dc temp`` deck)
      - high: a bench figure is garbage
-     - one operating point a temperature from a .nodeset near the regulated state, reltol 1e-6; the post script refuses the sweep when |va - vb| passes 1 mV at any point
+     - one operating point a temperature from a .nodeset near the regulated state, reltol 1e-6; the post script refuses the sweep when ``|va - vb|`` passes 1 mV at any point
      - tests/test_sizer_bench.py, test_a_point_that_does_not_regulate_refuses_the_sweep (0.99 mV passes, 1.01 mV fails); the sizer bench above
      - closed
    * - S-2
@@ -269,10 +311,10 @@ The work found the cases below. Each has a row in the table that follows.
      - tests/test_sizer_bench.py, test_zero_tc_on_and_between_grid_points
      - closed
    * - S-7
-     - the sizer bench run at the other locked corners (a probe; its rows are judged at tt only) finds the loop out of regulation at 2.4 V and cold: va - vb = -138.2 mV at -35 C at ss_cold_2v4 and -94.3 mV at -40 C at sf_hot_2v4; at fs_cold_5v0 |va - vb| grows to 0.43 mV at 125 C and VREF turns up there
+     - the sizer bench run at the other locked corners (a probe; its rows are judged at tt only) finds the loop out of regulation at 2.4 V and cold: va - vb = -138.2 mV at -35 C at ss_cold_2v4 and -94.3 mV at -40 C at sf_hot_2v4; at fs_cold_5v0 ``|va - vb|`` grows to 0.43 mV at 125 C and VREF turns up there
      - high: line_reg, tc_trimmed and startup would fail at those corners
      - the points were non-physical: M0 sourced 1.46 uA into pgate with nothing to sink it. Every op of the block now starts from benches/bgr_nodeset.inc, a guess of va, vb, the tail, pgate and the op-amp's inner nodes that follows va with temperature (section 5, L-5)
-     - the same probe on the tree of commit d749cbd, 2026-12-25: every point of the four sweeps regulates, |va - vb| at most 0.023 mV (fs_cold_5v0), tail VSD at least 0.498 V (sf_hot_2v4)
+     - the same probe on the tree of commit d749cbd, 2026-12-25: every point of the four sweeps regulates, ``|va - vb|`` at most 0.023 mV (fs_cold_5v0), tail VSD at least 0.498 V (sf_hot_2v4)
      - closed
    * - S-8
      - the tests' 40-draw mismatch runs in plain ngspice (tests/test_benches.py and tests/test_sizer.py) set only rndseed in the run folder's .spiceinit; two runs of one deck gave different draws, and a clean-clone ``.ci/run`` of commit 174ef38 failed test_trimmed_tc_against_a_40_draw_pnp_run (sigma 0.59 against 1.13 ppm/C) where the working tree had passed
@@ -451,3 +493,58 @@ sequencer" gives the design and every figure. The work found the cases below.
      - none: EN is specified as coming from the clock's domain (report, section 1)
      - reading of rtl/pwr_seq.v; pwr_seq_tb checks EN low and a re-run
      - open
+
+8. The loop study (step 4a)
+---------------------------
+
+Three candidates of a faster loop were built as probe netlists and run under the project's
+benches. The report "The loop for a 50 us start-up" gives every figure and the choice. Runs:
+tests/cases/loop_study/measure.sh on commit cbafbdc, 2026-12-26. The work found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 24 12 22 24 18
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - S4-1
+     - with the startup bench's largest step of 0.5 us, ngspice can settle the R2' string in a state that is not physical while VDD ramps with PD high: at ss_cold_5v0 with candidate b1, vtop 6.27 V and TAP0 8.23 V on a 5 V supply, VREF 5.93 V at the end, so case b reads as not started. It struck every candidate at one corner or more; step 4's mend (L-4) does not cover it
+     - high: a row fails on a simulator state, and a fault's catch could rest on one
+     - none yet: a largest step of 0.2 us cleared it in every case but c1 at ss_cold_5v0, which needed 0.1 us; step 4b sets the step, or a guard that refuses a node above VDD
+     - the study's startup runs with 0.5, 0.2 and 0.1 us (the report, sections 2 and 6)
+     - open
+   * - S4-2
+     - the op of several probe runs prints "out of range for ^" from the kit's res_xhigh_po body expression before gmin stepping recovers it, and signoff voids such a run (a1 loop at ss_cold_2v4, b2 at ss_cold_5v0, c1 at fs_cold_5v0)
+     - medium: a row without a figure
+     - none yet: step 4b's starting guess must name the new loop's inner nets
+     - the study's loop runs; the figures read from those runs' loop.txt are marked (e) in the report
+     - open
+   * - S4-3
+     - c1's bleeders on the top mirror's two sides add offset: 0.238 mV over 40 samples at tt against 0.162 mV without them (m1, another set of draws); the formula gives 0.161 and 0.160 mV, since it leaves them out
+     - medium: the offset budget of 0.15 mV is missed
+     - step 4b drops the bleeders or keeps them off the signal path, and sizes the sinks, the top mirror and NB's clamp together (m6: 0.133 mV)
+     - the offset probes m1 to m6 (the report, section 2)
+     - open
+   * - S4-4
+     - the NMOS follower of c1's tail clamp cannot reach the tail's 1.9 V from a 2.4 V supply at -40 C, so the tail reaches 95 % only after 23 to 25 us and t99 reads 41.9 and 43.6 us at ss_cold_2v4, over the 40 us target
+     - medium: a design target missed at one corner
+     - none yet: a clamp that pulls the tail up through a PMOS, for step 4b
+     - startup bench at ss_cold_2v4 on c1
+     - open
+   * - S4-5
+     - c1's degenerated mirror lowers pgate to 0.619 V at sf_hot_2v4, which leaves the output cascode MC2 0.185 V of VDS
+     - medium: the loop's gain falls at hot and 2.4 V (48.4 dB)
+     - none yet: less drop in the degeneration or wider mirror devices, for step 4b; the crossing ff_hot_2v4 to be run
+     - loop bench at sf_hot_2v4 on c1, with its op
+     - open
+   * - S4-6
+     - benches/bgr_nodeset.inc names inner nets of step 4's op-amp, and ngspice takes a .nodeset with expression values on a net that does not exist as a syntax error, so the benches cannot run another op-amp as they stand
+     - low: step 4b changes the nets
+     - the study's run.sh puts each candidate's own guess in place of the file; step 4b rewrites it for the chosen loop
+     - every study run
+     - open
+

@@ -2,7 +2,9 @@
 # figures.py: the loop study's figures of one candidate
 # ----------------------------------------------------------------------------------------------
 # Run from the project's root after measure.sh: python3 tests/cases/loop_study/figures.py CANDIDATE
-# Reads build/study/runs/CANDIDATE/ and prints the figures as Markdown rows. The op-amp's
+# Reads build/study/runs/CANDIDATE/ and prints the figures as Markdown rows. With --offset
+# PROBE it prints the formula's offset of an offset probe run by run.sh into
+# build/study/runs/PROBE (iq, 40 samples at tt). The op-amp's
 # sigma(Vos) is the sizer's formula: each matched pair's threshold sigma, sqrt(2) A_VT / sqrt(area),
 # referred to the input by its gm over the input pair's; gm/I of a stack comes from a
 # diode-connected copy at its operating current and 1 % more, as the sizer measures it.
@@ -30,9 +32,10 @@ class FigureError(Exception):
 
 # ---- what signoff printed
 
-def printed(folder: Path, bench: str) -> dict[str, dict[str, str]]:
-    """corner: {name: value} from BENCH.txt; a mismatch line keeps its 'lo..hi(sigma s)' text."""
-    text = (folder / f"{bench}.txt").read_text()
+def printed(folder: Path, bench: str, run: str | None = None) -> dict[str, dict[str, str]]:
+    """corner: {name: value} of the bench from RUN.txt (RUN is the bench's name unless given);
+    a mismatch line keeps its 'lo..hi(sigma s)' text."""
+    text = (folder / f"{run or bench}.txt").read_text()
     found: dict[str, dict[str, str]] = {}
     for line in text.splitlines():
         match = PRINTED.match(line)
@@ -59,8 +62,8 @@ def sigma_of(text: str) -> float:
     return float(match[1])
 
 
-def startup_cases(folder: Path, corner: str) -> dict[str, list[float]]:
-    path = folder / "startup/spec/startup" / corner / "startup.txt"
+def startup_cases(folder: Path, corner: str, run: str = "startup") -> dict[str, list[float]]:
+    path = folder / run / "spec/startup" / corner / "startup.txt"
     cases = {}
     for line in path.read_text().split("\n"):
         if line.strip():
@@ -126,9 +129,11 @@ def gm_per_a(run: Path, kind: str, series: int, w: float, l: float, current: flo
 
 # ---- the op-amp's offset and the mirror's matching by formula, at tt
 
-def offset_terms(cand: str) -> list[tuple[str, float]]:
+def offset_terms(cand: str, run: Path | None = None, prefix: str = "") -> list[tuple[str, float]]:
+    """The formula's terms at tt, on the loop bench's run unless another run (and the prefix of
+    the block's instance in it) is given."""
     sizes = probes.CANDIDATES[cand][0]
-    run = RUNS / cand / "loop/spec/loop/tt"
+    run = run or RUNS / cand / "loop/spec/loop/tt"
     count, wp, lp = sizes["pair"]
     pair_area = count * wp * lp
     if cand.startswith("a"):
@@ -138,7 +143,7 @@ def offset_terms(cand: str) -> list[tuple[str, float]]:
                   ("top mirror MP3, MP4", "p", *sizes["top"], "xamp.xmp3_0")]
     vectors = [device("xamp.xmp1_0", "p", "gm"), device("xamp.xmp1_0", "p", "id")]
     vectors += [device(name, kind, "id") for _, kind, *_, name in others]
-    op = operating_point(run, "", vectors)
+    op = operating_point(run, prefix, vectors)
     gm_pair = abs(op[vectors[0]]) * count
     terms = [("input pair", math.sqrt(2) * A_VT_MV_UM["p"] / math.sqrt(pair_area))]
     for (label, kind, series, w, l, name), vector in zip(others, vectors[2:]):
@@ -185,7 +190,19 @@ def headroom(cand: str, corner: str) -> dict[str, float]:
     return {label: op[vector] for label, vector in names.items()}
 
 
+def offset_only(cand: str) -> int:
+    """The formula's offset of an offset probe, on its mismatch run's nominal op at tt."""
+    run = RUNS / cand / "spec/iq/tt_vdd_3.3"
+    terms = offset_terms(cand, run, "xdut.")
+    total = math.sqrt(sum(value ** 2 for _, value in terms))
+    print(f"| {cand} | " + ", ".join(f"{label} {value:.4f}" for label, value in terms)
+          + f" | total {total:.4f} mV |")
+    return 0
+
+
 def main(argv: list[str]) -> int:
+    if argv[0] == "--offset":
+        return offset_only(argv[1])
     cand = argv[0]
     folder = RUNS / cand
     loop = printed(folder, "loop")
@@ -200,18 +217,20 @@ def main(argv: list[str]) -> int:
                         f" tail VSD {number(values, 'tail_vsd_v'):.3f} V |")
         except FigureError as err:
             rows.append(f"| loop {corner} | {err} |")
-    for corner in ("tt", "ss_cold_2v4", "fs_cold_5v0", "ss_cold_5v0"):
-        try:
-            cases = startup_cases(folder, corner)
-            verdict = printed(folder, "startup").get(corner, {})
-            figure = verdict.get("t99_us", verdict.get("error", "no figure"))
-            rows.append(f"| startup {corner} | t99 " + ", ".join(
-                f"{name} {values[0]:.1f}" for name, values in cases.items()) + " us | tail at 95 % "
-                + ", ".join(f"{name} {values[1]:.1f}" for name, values in cases.items())
-                + f" us | VREF at the end " + ", ".join(f"{values[2]:.4f}" for values in
-                                                        cases.values()) + f" V | bench: {figure} |")
-        except (OSError, IndexError, FigureError) as err:
-            rows.append(f"| startup {corner} | {err} |")
+    for run, step in (("startup", "0.5 us"), ("startup_fine", "0.2 us")):
+        for corner in ("tt", "ss_cold_2v4", "fs_cold_5v0", "ss_cold_5v0"):
+            try:
+                cases = startup_cases(folder, corner, run)
+                verdict = printed(folder, "startup", run).get(corner, {})
+                figure = verdict.get("t99_us", verdict.get("error", "no figure"))
+                rows.append(f"| startup, step {step}, {corner} | t99 " + ", ".join(
+                    f"{name} {values[0]:.1f}" for name, values in cases.items())
+                    + " us | tail at 95 % " + ", ".join(
+                    f"{name} {values[1]:.1f}" for name, values in cases.items())
+                    + " us | VREF at the end " + ", ".join(
+                    f"{values[2]:.4f}" for values in cases.values()) + f" V | bench: {figure} |")
+            except (OSError, IndexError, FigureError) as err:
+                rows.append(f"| startup, step {step}, {corner} | {err} |")
     iq = printed(folder, "iq")
     rows.append("| iq at 3.3 V | " + " | ".join(
         f"{corner} {iq.get(corner, {}).get('idd_ua', 'none')} uA" for corner in FIVE) + " |")
