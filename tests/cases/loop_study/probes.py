@@ -24,6 +24,9 @@ MOS_TAIL = ("nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.
             " pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'"
             " nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1")
 TAPS = " ".join(f"tap{k}" for k in range(32))
+BANNER = "* " + "-" * 94
+ROLES = {"midvbe_mirror": "mirror and its legs", "midvbe_amp": "op-amp",
+         "midvbe_start": "start-up and power-down", "midvbe_bgr": "block"}
 
 
 # ---- netlist writer
@@ -76,8 +79,9 @@ class Cell:
     def inst(self, line):
         self.lines.append(line)
 
-    def text(self) -> str:
-        head = [HEADER, f"* {self.name}: {self.about}",
+    def text(self, candidate: str) -> str:
+        head = [HEADER, BANNER, f"* {self.name}.spice: candidate {candidate}'s {ROLES[self.name]}",
+                BANNER, f"* {self.about}",
                 f"* gate area {self.gate_um2:.0f} um2, MIM area {self.mim_um2:.0f} um2,"
                 f" res_xhigh_po body area {self.res_um2:.0f} um2",
                 f".subckt {self.name} {self.ports}"]
@@ -410,8 +414,8 @@ def guess_of(sizes: dict, guess: dict[str, str]) -> dict[str, str]:
 
 
 def nodeset_inc(name: str, guess: dict[str, str]) -> str:
-    lines = [f"* nodeset.inc: start of candidate {name}'s regulating operating point",
-             "* " + "-" * 94, HEADER,
+    lines = [HEADER, BANNER, f"* nodeset.inc: start of candidate {name}'s regulating operating point",
+             BANNER,
              ".param guess_scale = 1", ".param temp_c      = 27", ".param supply_v    = {vdd}",
              ".param va_guess    = {0.63 - 0.002 * (temp_c - 27)}", ""]
     items = [f"v({node})={{({value}) * guess_scale}}" for node, value in guess.items()]
@@ -474,7 +478,7 @@ def write(name: str, folder: Path) -> str:
     gate = mim = res = 0.0
     for make in makers:
         cell = make(sizes)
-        (folder / f"{cell.name}.spice").write_text(cell.text())
+        (folder / f"{cell.name}.spice").write_text(cell.text(name))
         gate, mim, res = gate + cell.gate_um2, mim + cell.mim_um2, res + cell.res_um2
     guess = guess_of(sizes, guess)
     (folder / "nodeset.inc").write_text(nodeset_inc(name, guess))
