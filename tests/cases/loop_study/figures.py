@@ -234,6 +234,10 @@ def main(argv: list[str]) -> int:
     iq = printed(folder, "iq")
     rows.append("| iq at 3.3 V | " + " | ".join(
         f"{corner} {iq.get(corner, {}).get('idd_ua', 'none')} uA" for corner in FIVE) + " |")
+    if (folder / "pd.txt").exists():
+        pd = printed(folder, "pd")
+        rows.append("| supply current with PD high | " + " | ".join(
+            f"{corner} {pd.get(corner, {}).get('idd_off_na', 'none')} nA" for corner in FIVE) + " |")
     psrr = printed(folder, "psrr").get("tt", {})
     rows.append(f"| psrr tt | {psrr.get('psrr_1k_db', psrr.get('error', 'none'))} dB |")
     terms = offset_terms(cand)

@@ -25,6 +25,7 @@ run startup startup -- --samples 0 --corner tt,ss_cold_2v4,fs_cold_5v0,ss_cold_5
 STEP=0.2u run startup_fine startup -- --samples 0 --corner tt,ss_cold_2v4,fs_cold_5v0,ss_cold_5v0
 run iq iq -- --samples 0 --corner $five
 run psrr psrr -- --samples 0 --corner tt
+run pd pd -- --samples 0 --corner $five
 if [ "${2:-}" = "--mismatch" ]; then
   run mismatch iq -- --samples 40 --corner tt
 fi

@@ -80,3 +80,7 @@ corners = ["tt"]
 stretch = true
 reason = "a mismatch row: the sign-off draws its samples at the typical corner"
 about = "sigma over 40 mismatch samples of va - vb, which the loop holds at the op-amp's input offset"
+
+[[bench]]
+name = "pd"
+deck = "$benches/pd.spice"

@@ -65,6 +65,7 @@ corners and two crossings.
 | R1 | `tests/cases/loop_study/measure.sh CANDIDATE` (c1 with `--mismatch`), read by `python3 tests/cases/loop_study/figures.py CANDIDATE` | loop, startup with its step of 0.5 us and again with 0.2 us, iq, psrr, headroom, the formula's offset and mirror matching |
 | R2 | `tests/cases/loop_study/run.sh mN build/study/runs/mN iq -- --samples 40 --corner tt` | the offset probes m1 to m6 |
 | R3 | `STEP=0.1u tests/cases/loop_study/run.sh c1 ... startup -- --samples 0 --corner ss_cold_5v0` on commit cbafbdc, 2026-12-26 | c1's case b at the crossing |
+| R4 | `tests/cases/loop_study/run.sh CANDIDATE build/study/runs/CANDIDATE_pd pd -- --samples 0` on the tree of the commit that adds the pd bench to study.toml, 2026-12-26 | supply current with PD high |
 
 The loop bench gives the unity-gain frequency and phase margin below (kHz / degrees; R0 for
 step 4, R1 for the rest). A figure marked (e) comes from a run whose op printed an ngspice error
@@ -112,6 +113,7 @@ resistor body's term (body_pelgrom 3.47 % um) through gm R / (1 + gm R).
 | tail at 95 %, cases a and b at ss_cold_2v4 (us) | 9.1, the larger (R0') | 38.1, 40.2 | 19.7, 21.1 | 23.5, 25.0 | 23.7, 25.2 | 23.3, 24.8 |
 | iq at 3.3 V, tt and ff_hot_5v0 (uA; design cap 20) | 8.095, 12.502 (R0') | 10.24, 15.65 | 10.11, 15.42 | 11.06, 16.42 | 13.74, 20.61 | 11.05, 16.41 |
 | iq at 3.3 V, least of five (uA) | 5.59 (R0') | 7.04 | 7.09 | 7.99 | 9.81 | 7.99 |
+| supply current with PD high, worst of five (nA; limit 1000; R4) | 9.37 (R0') | 9.68 | 8.86 | 10.06 | 10.07 | 10.04 |
 | PSRR at 1 kHz, tt (dB) | 56.38 (R0') | 56.65 | 64.30 | 62.59 | 63.35 | 64.05 |
 | sigma(Vos) by formula (mV; budget 0.15) | 0.143 | 0.138 | 0.142 | 0.161 | 0.161 | 0.161 |
 | its terms: pair; load or sinks; top mirror (mV) | 0.1265; 0.067 | 0.1265; 0.0553 | 0.1265; 0.0582; 0.0257 | 0.1265; 0.0813; 0.0577 | the same as b2 | the same as b2 |
@@ -223,7 +225,8 @@ the five locked corners unless stated.
 
 - The crossings ff_hot_2v4 and ff_hot_5v0_rhigh, and t99 at ff_hot_5v0 and sf_hot_2v4 in the
   final runs (the working-tree run of c1 read 35.0 and 41.5 us there).
-- The line, tc, trim, powerup, pd and noise benches on any candidate.
+- The line, tc, trim, powerup and noise benches on any candidate. The pd bench (R4) shows the
+  bias cells of a1, b2, c1 and c2 off in power-down: 10.07 nA at most, at ff_hot_5v0.
 - Mismatch samples of any candidate but c1 and the offset probes.
 - The sizer: every size here was chosen on the probes, not by midvbe/sizer.py.
 - Layout of any candidate.
