@@ -538,8 +538,8 @@ tests/cases/loop_study/measure.sh on commit cbafbdc, 2026-12-26. The work found 
    * - S4-5
      - c1's degenerated mirror lowers pgate to 0.619 V at sf_hot_2v4, which leaves the output cascode MC2 0.185 V of VDS
      - medium: the loop's gain falls at hot and 2.4 V (48.4 dB)
-     - none yet: less drop in the degeneration or wider mirror devices, for step 4b; the crossing ff_hot_2v4 to be run
-     - loop bench at sf_hot_2v4 on c1, with its op
+     - none yet: less drop in the degeneration or wider mirror devices, for step 4b
+     - loop bench at sf_hot_2v4 on c1, with its op; at the crossing ff_hot_2v4 pgate reads 0.746 V and MC2 0.315 V
      - open
    * - S4-6
      - benches/bgr_nodeset.inc names inner nets of step 4's op-amp, and ngspice takes a .nodeset with expression values on a net that does not exist as a syntax error, so the benches cannot run another op-amp as they stand

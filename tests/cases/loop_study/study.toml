@@ -31,7 +31,7 @@ schematic = "$rarray"
 name = "midvbe_trimsel"
 schematic = "build/netlist/midvbe_trimsel.spice"
 
-# ---- two of the crossings of signoff/crossings.toml
+# ---- the crossings of signoff/crossings.toml
 
 [[corner]]
 name = "ss_cold_5v0"
@@ -48,6 +48,22 @@ vdd = 2.4
 temp = -40
 res = "low"
 cap = "low"
+
+[[corner]]
+name = "ff_hot_2v4"
+process = "ff"
+vdd = 2.4
+temp = 125
+res = "low"
+cap = "low"
+
+[[corner]]
+name = "ff_hot_5v0_rhigh"
+process = "ff"
+vdd = 5.0
+temp = 125
+res = "high"
+cap = "high"
 
 # ---- the project's benches, copied by run.sh with the candidate's starting guess and loop deck
 
