@@ -53,6 +53,17 @@ def test_printed_reads_each_corner(tmp_path):
         figures.number(found["ss_cold_2v4"], "ugf_khz")
 
 
+def test_a_garbled_line_is_an_error(tmp_path):
+    (tmp_path / "startup.txt").write_text(
+        "startup tt mismatch: 1 of 40 runs failed: ngspice: TRAN: time = 2e-05, timestep = 6e-19\n"
+        "startup ss_cold_2v4: t99_us=4x.5, tail95_us=9.1\n")
+    found = figures.printed(tmp_path, "startup")
+    with pytest.raises(figures.FigureError, match="runs failed"):
+        figures.number(found["tt mismatch"], "t99_us")
+    with pytest.raises(figures.FigureError, match="not a number"):
+        figures.number(found["ss_cold_2v4"], "t99_us")
+
+
 def test_printed_of_a_missing_bench_fails(tmp_path):
     with pytest.raises(OSError):
         figures.printed(tmp_path, "loop")

@@ -42,17 +42,21 @@ def printed(folder: Path, bench: str, run: str | None = None) -> dict[str, dict[
         if not match or match[1] != bench:
             continue
         corner = match[2] + (" mismatch" if " mismatch:" in line else "")
-        if "=" not in match[3]:
+        items = re.split(r", (?=\w+=)", match[3])
+        if not all(re.fullmatch(r"\w+=.+", item) for item in items):
             found[corner] = {"error": match[3]}
             continue
-        found[corner] = dict(item.split("=", 1) for item in re.split(r", (?=\w+=)", match[3]))
+        found[corner] = dict(item.split("=", 1) for item in items)
     return found
 
 
 def number(values: dict[str, str], name: str) -> float:
     if name not in values:
         raise FigureError(f"no {name}: {values.get('error', values)}")
-    return float(values[name])
+    try:
+        return float(values[name])
+    except ValueError:
+        raise FigureError(f"{name} is not a number: {values[name]}") from None
 
 
 def sigma_of(text: str) -> float:
@@ -249,9 +253,12 @@ def main(argv: list[str]) -> int:
         rows.append(f"| mirror sigma(dI/I) by formula, a leg against M2 | device {matching[0]:.3f} %,"
                     f" resistor {matching[1]:.3f} % | total {math.hypot(*matching):.3f} % |")
     if (folder / "mismatch.txt").exists():
-        text = (folder / "mismatch.txt").read_text()
-        line = next((line for line in text.splitlines() if "mismatch:" in line), "")
-        rows.append(f"| va - vb over 40 samples at tt | {line.strip()} |")
+        values = printed(folder, "iq", "mismatch").get("tt mismatch", {"error": "no line"})
+        try:
+            rows.append(f"| sigma of va - vb over 40 samples at tt |"
+                        f" {sigma_of(values.get('va_vb_mv', values.get('error', '')))} mV |")
+        except FigureError as err:
+            rows.append(f"| sigma of va - vb over 40 samples at tt | {err} |")
     for corner in ("ss_cold_2v4", "ss_cold_2v4_rlow"):
         try:
             rows.append(f"| headroom {corner} | " + ", ".join(
