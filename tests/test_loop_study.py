@@ -88,3 +88,37 @@ def test_pair_term_against_a_hand_value():
     count, w, l = probes.B2["pair"]
     assert math.sqrt(2) * figures.A_VT_MV_UM["p"] / math.sqrt(count * w * l) == pytest.approx(
         0.12649, abs=1e-5)
+
+
+# ---- a loop run that signoff voided: its own loop.txt, read as the loop bench's post reads it
+
+def voided_run(tmp_path, log, with_loop=True):
+    run = tmp_path / "loop/spec/loop/tt"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text(log)
+    if with_loop:
+        rows = ["frequency loop_re loop_im"]
+        for k in range(81):
+            f = 10 ** (k / 10)
+            t = 1000 / complex(1, f / 10)      # one pole at 10 Hz, 60 dB: crossing at 10 kHz
+            rows.append(f"{f:.9e} {t.real:.9e} {t.imag:.9e}")
+        (run / "loop.txt").write_text("\n".join(rows) + "\n")
+    return tmp_path
+
+
+def test_a_voided_loop_run_against_a_hand_calculation(tmp_path):
+    folder = voided_run(tmp_path, "Error: 8.9e158, 2 out of range for ^\nva_vb_mv = -6.5e-03\n"
+                                  "tail_vsd_v = 3.2276\n")
+    values = figures.recovered_loop(folder, "tt")
+    # |T| = 1 at 10 Hz x sqrt(1e6 - 1), 10.0 kHz; phase -atan(1000), margin 90.06 degrees
+    assert figures.number(values, "ugf_khz") == pytest.approx(10.0, rel=2e-3)
+    assert figures.number(values, "phase_margin_deg") == pytest.approx(90.06, abs=0.1)
+    assert figures.number(values, "va_vb_mv") == -6.5e-03
+
+
+def test_a_voided_loop_run_without_its_file_or_log_line_fails(tmp_path):
+    with pytest.raises(figures.FigureError, match="no loop figures"):
+        figures.recovered_loop(voided_run(tmp_path / "a", "va_vb_mv = 0\ntail_vsd_v = 1\n",
+                                          with_loop=False), "tt")
+    with pytest.raises(figures.FigureError, match="no va_vb_mv"):
+        figures.recovered_loop(voided_run(tmp_path / "b", "tail_vsd_v = 1\n"), "tt")

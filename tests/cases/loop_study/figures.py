@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------------------------------
 # figures.py: the loop study's figures of one candidate
 # ----------------------------------------------------------------------------------------------
-# Run from the project's root after measure.sh: python3 tests/cases/loop_study/figures.py CANDIDATE
+# Run from the project's root after measure.sh, in the virtualenv:
+# .venv/bin/python tests/cases/loop_study/figures.py CANDIDATE
 # Reads build/study/runs/CANDIDATE/ and prints the figures as Markdown rows. With --offset
 # PROBE it prints the formula's offset of an offset probe run by run.sh into
 # build/study/runs/PROBE (iq, 40 samples at tt). The op-amp's
@@ -10,18 +11,27 @@
 # diode-connected copy at its operating current and 1 % more, as the sizer measures it.
 from __future__ import annotations
 
+import importlib.util
 import math
 import re
 import subprocess
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent.parent.parent))
 import probes  # noqa: E402
+from midvbe import card, sizer  # noqa: E402
+
+_SPEC = importlib.util.spec_from_file_location("loop_post", HERE.parent.parent.parent / "benches/loop.py")
+LOOP = importlib.util.module_from_spec(_SPEC)
+_SPEC.loader.exec_module(LOOP)
 
 RUNS = Path("build/study/runs")
 FIVE = ("tt", "ss_cold_2v4", "ff_hot_5v0", "sf_hot_2v4", "fs_cold_5v0")
-A_VT_MV_UM = {"p": 12.0, "n": 8.2}       # the card's threshold mismatch, as midvbe/card.py reads it
+A_VT_MV_UM = {kind: card.vth_mismatch_mv_um(f"sky130_fd_pr__{model}_g5v0d10v5")
+              for kind, model in (("p", "pfet"), ("n", "nfet"))}
 RES_PELGROM_PCT_UM = 3.47                # res_xhigh_po body_pelgrom (body term only)
 PRINTED = re.compile(r"^(\w+) (\w+)(?: vdd=[\d.]+)?(?: mismatch)?: (.*)$")
 
@@ -76,6 +86,24 @@ def startup_cases(folder: Path, corner: str, run: str = "startup") -> dict[str, 
     return cases
 
 
+def recovered_loop(folder: Path, corner: str) -> dict[str, str]:
+    """The loop bench's figures of a run that signoff voided for an ngspice error: its own
+    loop.txt through benches/loop.py, and va - vb and the tail's VSD from its log."""
+    run = folder / "loop/spec/loop" / corner
+    try:
+        log = (run / "run.log").read_text()
+        freqs, loop = LOOP.read_loop(run / "loop.txt")
+        values = LOOP.figures(freqs, loop)
+    except (OSError, LOOP.BenchError) as err:
+        raise FigureError(f"{corner}: no loop figures in the run: {err}") from None
+    for name in ("va_vb_mv", "tail_vsd_v"):
+        match = re.search(rf"^{name} = (\S+)$", log, re.M)
+        if not match:
+            raise FigureError(f"{corner}: no {name} in {run / 'run.log'}")
+        values[name] = float(match[1])
+    return {name: str(value) for name, value in values.items()}
+
+
 # ---- operating points through ngspice, on a bench's own run folder
 
 def operating_point(run: Path, prefix: str, vectors: list[str]) -> dict[str, float]:
@@ -124,11 +152,10 @@ def gm_per_a(run: Path, kind: str, series: int, w: float, l: float, current: flo
     values = dict(re.findall(r"^v\((g[ab])\) = (\S+)", out, re.M))
     if set(values) != {"ga", "gb"}:
         raise FigureError(f"{run}/gm.sp printed {values}")
-    dv = float(values["gb"]) - float(values["ga"])
-    dv = dv if kind == "n" else -dv
-    if not dv > 0:
-        raise FigureError(f"{run}/gm.sp: the gate did not move with the current")
-    return 0.01 / 1.005 / dv
+    try:
+        return sizer.gm_over_i(float(values["ga"]), float(values["gb"]), kind, f"{run}/gm.sp")
+    except sizer.SizerError as err:
+        raise FigureError(str(err)) from None
 
 
 # ---- the op-amp's offset and the mirror's matching by formula, at tt
@@ -213,8 +240,14 @@ def main(argv: list[str]) -> int:
     rows = []
     for corner in FIVE + ("ss_cold_2v4_rlow", "ss_cold_5v0"):
         values = loop.get(corner, {"error": "not run"})
+        mark = ""
+        if "error" in values and "ngspice" in values["error"]:
+            try:
+                values, mark = recovered_loop(folder, corner), " (e)"
+            except FigureError:
+                pass
         try:
-            rows.append(f"| loop {corner} | {number(values, 'ugf_khz'):.1f} kHz |"
+            rows.append(f"| loop {corner}{mark} | {number(values, 'ugf_khz'):.1f} kHz |"
                         f" {number(values, 'phase_margin_deg'):.1f} deg |"
                         f" {number(values, 'loop_gain_db'):.1f} dB |"
                         f" va - vb {number(values, 'va_vb_mv'):+.4f} mV |"

@@ -63,7 +63,7 @@ corners and two crossings.
 |---|---|---|
 | R0 | `signoff sim signoff/bandgap.toml loop --schematic` and `... iq startup --schematic --corner tt,ss_cold_2v4` on commit 47791a2, 2026-12-25 | step 4: loop, and start-up cases at tt and ss_cold_2v4 |
 | R0' | the report "The regulating loop on the schematic", sections 3 to 5 (runs of commits d749cbd and a9eaf21) | step 4: iq, psrr, t99 at the other corners, the crossings |
-| R1 | `tests/cases/loop_study/measure.sh CANDIDATE` (c1 with `--mismatch`), read by `python3 tests/cases/loop_study/figures.py CANDIDATE` | loop, startup with its step of 0.5 us and again with 0.2 us, iq, psrr, headroom, the formula's offset and mirror matching |
+| R1 | `tests/cases/loop_study/measure.sh CANDIDATE` (c1 with `--mismatch`), read by `.venv/bin/python tests/cases/loop_study/figures.py CANDIDATE` | loop, startup with its step of 0.5 us and again with 0.2 us, iq, psrr, headroom, the formula's offset and mirror matching |
 | R2 | `tests/cases/loop_study/run.sh mN build/study/runs/mN iq -- --samples 40 --corner tt` | the offset probes m1 to m6 |
 | R3 | `STEP=0.1u tests/cases/loop_study/run.sh c1 ... startup -- --samples 0 --corner ss_cold_5v0` on commit cbafbdc, 2026-12-26 | c1's case b at the crossing |
 | R4 | `tests/cases/loop_study/run.sh CANDIDATE build/study/runs/CANDIDATE_pd pd -- --samples 0` on the tree of the commit that adds the pd bench to study.toml, 2026-12-26 | supply current with PD high |
@@ -73,7 +73,8 @@ The loop bench gives the unity-gain frequency and phase margin below (kHz / degr
 step 4, R1 for the rest). A figure marked (e) comes from a run whose op printed an ngspice error
 from the kit's resistor body ("out of range for ^") before gmin stepping recovered it: signoff
 counts such a run as no figure, and the value shown is benches/loop.py on that run's loop.txt,
-with va - vb regulated (-0.084 to +0.0066 mV).
+which figures.py reads wherever signoff printed an ngspice error, with va - vb regulated (-0.084
+to +0.0066 mV).
 
 | corner | step 4 | a1 | b1 | b2 | c2 | c1 |
 |---|---|---|---|---|---|---|
@@ -149,7 +150,7 @@ netlist order, and 40 samples carry about 11 % of uncertainty (one sigma) on a s
 | m5 | m1, the cascodes' diode MNC 6 x 2/20, which raises NC from 1.162 to 1.326 V at tt | 0.160 | 0.162 |
 | m6 | m1, m2, m3 and m4 together | 0.133 | 0.133 |
 
-The formula's figures of m1 to m6 are `python3 tests/cases/loop_study/figures.py --offset mN` on
+The formula's figures of m1 to m6 are `.venv/bin/python tests/cases/loop_study/figures.py --offset mN` on
 R2's nominal op at tt; it leaves out the bleeders, which m1 to m6 do not have.
 
 ## 3. The choice

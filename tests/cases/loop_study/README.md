@@ -14,7 +14,7 @@ build/netlist.
 | study.toml | the configuration that runs them, never the sign-off |
 | run.sh | one candidate under the benches: `tests/cases/loop_study/run.sh c1 build/study/runs/x loop startup -- --corner tt` |
 | measure.sh | every figure of one candidate: `tests/cases/loop_study/measure.sh c1 --mismatch` |
-| figures.py | the figures of one candidate from measure.sh's runs: `python3 tests/cases/loop_study/figures.py c1` |
+| figures.py | the figures of one candidate from measure.sh's runs: `.venv/bin/python tests/cases/loop_study/figures.py c1` |
 
 run.sh copies benches/ into build/study/CANDIDATE/, with the candidate's nodeset.inc in place
 of bgr_nodeset.inc (the committed guess names inner nets that the candidates do not have) and its
