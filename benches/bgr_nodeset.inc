@@ -14,7 +14,20 @@
 
 .nodeset v(vref)={1.23 * guess_scale} v(vr_ptat)={1.23 * guess_scale}
 + v(xdut.va)={va_guess * guess_scale} v(xdut.vb)={va_guess * guess_scale}
-+ v(xdut.tail)={(va_guess + 1.1) * guess_scale} v(xdut.pgate)={(supply_v - 1.45) * guess_scale}
-+ v(xdut.xamp.x1)={1.0 * guess_scale} v(xdut.xamp.v1)={1.0 * guess_scale}
++ v(xdut.tail)={(va_guess + 1.1) * guess_scale} v(xdut.pgate)={(supply_v - 1.6) * guess_scale}
 + v(xdut.vtop)={1.32 * guess_scale} v(xdut.e4)={va_guess * guess_scale}
-+ v(xdut.tailg)={(supply_v - 1.45) * guess_scale}
+* the op-amp: folded cascode, its bias cell and the clamps of NB and TAIL
++ v(xdut.xamp.y1)={(supply_v - 1.65) * guess_scale}
++ v(xdut.xamp.nb)={1.07 * guess_scale} v(xdut.xamp.nc)={1.17 * guess_scale}
++ v(xdut.xamp.f1)={0.3 * guess_scale} v(xdut.xamp.f2)={0.3 * guess_scale}
++ v(xdut.xamp.pb)={(supply_v - 1.35) * guess_scale}
++ v(xdut.xamp.na)={(0.76 - 0.0015 * (temp_c - 27)) * guess_scale}
++ v(xdut.xamp.rr)={0.08 * guess_scale} v(xdut.xamp.su)={0}
++ v(xdut.xamp.rt)={(va_guess + 1.0 - 0.0015 * (temp_c - 27)) * guess_scale}
++ v(xdut.xamp.gt)={min(supply_v - 0.05, 2.78 - 0.0055 * (temp_c - 27)) * guess_scale}
++ v(xdut.xamp.dx)={supply_v * guess_scale} v(xdut.xamp.dr)={min(supply_v, 1.88 - 0.0022 * (temp_c - 27)) * guess_scale}
++ v(xdut.xamp.rb)={1.07 * guess_scale} v(xdut.xamp.bl)={1.0 * guess_scale}
+* the mirror legs' sources, under their resistors
++ v(xdut.xmir.sm1)={(supply_v - 0.3) * guess_scale} v(xdut.xmir.sm2)={(supply_v - 0.3) * guess_scale}
++ v(xdut.xmir.sm3)={(supply_v - 0.3) * guess_scale} v(xdut.xmir.sm4)={(supply_v - 0.3) * guess_scale}
++ v(xdut.xmir.sms0)={supply_v * guess_scale} v(xdut.xmir.sms1)={supply_v * guess_scale}

@@ -24,6 +24,9 @@ op
 let idd_ua = -i(vvdd) * 1e6
 let va_vb_mv = (v(xdut.va) - v(xdut.vb)) * 1e3
 let tail_vsd_v = v(vdd) - v(xdut.tail)
-print idd_ua va_vb_mv tail_vsd_v
+* headroom of the folded cascode's output side: the input device and the cascode under pgate
+let pair_vsd_v = v(xdut.tail) - v(xdut.xamp.f2)
+let casc_vds_v = v(xdut.pgate) - v(xdut.xamp.f2)
+print idd_ua va_vb_mv tail_vsd_v pair_vsd_v casc_vds_v
 .endc
 .end

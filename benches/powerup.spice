@@ -46,7 +46,9 @@ bt2 t2 0 v = v(vdd) * (settle > 0.5 ? bit2 : v(t2_l))
 bt3 t3 0 v = v(vdd) * (settle > 0.5 ? bit3 : v(t3_l))
 bt4 t4 0 v = v(vdd) * (settle > 0.5 ? bit4 : v(t4_l))
 
-.options reltol=1e-4 noinit
+* Gear integration: with the trapezoidal rule the clock's breakpoints held the step near its
+* least through the VDD ramp at ff_hot_5v0, and the run did not end in 30 minutes.
+.options reltol=1e-4 noinit method=gear
 .include bgr_nodeset.inc
 
 .control

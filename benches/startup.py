@@ -2,8 +2,10 @@
 # benches/startup.py: start-up time of VREF, worst of three cases
 # ----------------------------------------------------------------------------------------------
 # Runs after benches/startup.spice, in the project's root, and reads $SIGNOFF_DIR/startup.txt.
-# A missing, garbled, duplicated or unknown case, or one whose VREF ends more than 10 % from the
-# reference, exits non-zero and prints no figure at all.
+# A missing, garbled, duplicated or unknown case exits non-zero and prints no figure at all. A
+# case whose VREF ends more than 10 % from the reference never settled within its span, so its
+# t99 reads the span: a lower bound, past the row's limit, so that a dead core fails the row
+# where a missing figure would only void the run.
 from __future__ import annotations
 
 import math
@@ -17,11 +19,11 @@ from midvbe.printed import run_post  # noqa: E402
 
 CASES = ("a", "b", "c")
 WINDOW_PCT = 10.0
-FIELDS = ("t99_us", "tail95_us", "vref_v")
+FIELDS = ("t99_us", "tail95_us", "vref_v", "span_us")
 
 
 class BenchError(Exception):
-    """An input of the startup bench is missing or garbled, or a case did not start."""
+    """An input of the startup bench is missing or garbled."""
 
 
 # ---- inputs
@@ -45,7 +47,7 @@ def reference_v(path: Path = Path("design/trim_target.spice")) -> float:
 
 
 def read_cases(path: Path) -> dict[str, dict[str, float]]:
-    """One line a case: NAME T99_US TAIL95_US VREF_V."""
+    """One line a case: NAME T99_US TAIL95_US VREF_V SPAN_US."""
     try:
         text = path.read_text()
     except OSError as error:
@@ -76,6 +78,8 @@ def read_cases(path: Path) -> dict[str, dict[str, float]]:
         for field in ("t99_us", "tail95_us"):
             if values[field] < 0:
                 raise BenchError(f"{path}: line {number}: {field} is negative")
+        if not values["span_us"] > 0:
+            raise BenchError(f"{path}: line {number}: span_us is not positive")
         cases[name] = values
     missing = [name for name in CASES if name not in cases]
     if missing:
@@ -86,16 +90,22 @@ def read_cases(path: Path) -> dict[str, dict[str, float]]:
 # ---- figures
 
 def figures(cases: dict[str, dict[str, float]], reference: float) -> dict[str, float]:
-    """The largest t99 and tail time, and each case's t99, once every case has started."""
+    """The largest t99 and tail time, each case's t99, and how many cases did not start; a
+    case that did not start reads its span as its t99."""
+    t99 = {}
+    dead = 0
     for name in CASES:
         off_pct = (cases[name]["vref_v"] - reference) / reference * 100
         if abs(off_pct) > WINDOW_PCT:
-            raise BenchError(f"case {name} ends at VREF = {cases[name]['vref_v']:.6g} V,"
-                             f" {off_pct:+.3g} % from {reference:.6g} V: it did not start")
-    values = {"t99_us": max(cases[name]["t99_us"] for name in CASES),
-              "tail95_us": max(cases[name]["tail95_us"] for name in CASES)}
+            t99[name] = cases[name]["span_us"]
+            dead += 1
+        else:
+            t99[name] = cases[name]["t99_us"]
+    values = {"t99_us": max(t99.values()),
+              "tail95_us": max(cases[name]["tail95_us"] for name in CASES),
+              "dead_cases": float(dead)}
     for name in CASES:
-        values[f"t99_{name}_us"] = cases[name]["t99_us"]
+        values[f"t99_{name}_us"] = t99[name]
     return values
 
 

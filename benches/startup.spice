@@ -25,7 +25,8 @@ vt3   t3       0 dc 0
 bt4   t4       0 v = v(vdd)
 
 * The transient runs at reltol=1e-4, not at the op benches' 1e-6, because at 1e-6 a case takes
-* several times as long. Case c's operating point still regulates to a few microvolts.
+* several times as long. Case c's operating point still regulates to a few microvolts. Its largest
+* step is 0.2 us: at 0.5 us, case b could settle R2' with nodes above VDD while PD was high.
 .options reltol=1e-4 noinit
 .include bgr_nodeset.inc
 
@@ -46,17 +47,17 @@ foreach case 1 2 3
   if $case eq 1
     set name = a
     set zero = 10e-6
-    tran 0.5u 510u
+    tran 0.2u 510u
   end
   if $case eq 2
     set name = b
     set zero = 20e-6
-    tran 0.5u 520u
+    tran 0.2u 520u
   end
   if $case eq 3
     set name = c
     set zero = 30e-6
-    tran 0.5u 530u
+    tran 0.2u 530u
     let va_vb_mv = (v(xdut.va)[0] - v(xdut.vb)[0]) * 1e3
     let tail_vsd_v = v(vdd)[0] - v(xdut.tail)[0]
     print va_vb_mv tail_vsd_v
@@ -98,7 +99,9 @@ foreach case 1 2 3
     let tail95_us = 0
   end
 
-  echo $name $&t99_us $&tail95_us $&vref_end >> startup.txt
+* the case's span past its start: a case that does not start reads it as its t99
+  let span_us = (time[last] - $zero) * 1e6
+  echo $name $&t99_us $&tail95_us $&vref_end $&span_us >> startup.txt
 end
 .endc
 .end

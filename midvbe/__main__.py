@@ -39,8 +39,8 @@ def main(argv=None) -> int:
         return fit.main(args.root.resolve(), args.out, args.check)
 
     if args.command == "size":
-        from . import sizer
-        return sizer.main(args.root.resolve(), args.i_ua, args.out, args.check)
+        from .sizer.__main__ import main as size
+        return size(args.root.resolve(), args.i_ua, args.out, args.check)
 
     if args.command == "target":
         from . import target

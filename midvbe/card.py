@@ -135,3 +135,12 @@ def vth_mismatch_mv_um(device: str) -> float:
     if value is None:
         raise CardError(f"models_global.spice: no {name}")
     return value * 1e3
+
+
+def xhigh_po_mismatch_pct_um() -> float:
+    """The card's body mismatch of res_xhigh_po: sigma(dR/R) x sqrt(W L), in % um."""
+    name = "sw_mm_sky130_fd_pr__res_xhigh_po"
+    value = _globals().get(name)
+    if value is None:
+        raise CardError(f"models_global.spice: no {name}")
+    return value * 100

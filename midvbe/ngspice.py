@@ -112,8 +112,12 @@ def run(title: str, body: str, folder: Path, section: str = "tt", seed: int = SE
 
     try:
         data = RawRead(str(raw), verbose=False)
-        vectors = {name.lower(): np.real(np.asarray(data.get_wave(name)))
-                   for name in data.get_trace_names()}
+        # an AC run's vectors stay complex; every other run's, and the frequency, are real
+        vectors = {}
+        for name in data.get_trace_names():
+            wave = np.asarray(data.get_wave(name))
+            keep = np.iscomplexobj(wave) and np.any(np.imag(wave))
+            vectors[name.lower()] = wave if keep else np.real(wave)
     except Exception as err:
         raise NgspiceError(f"{raw}: unreadable raw file: {err} (log {log})") from None
     if not vectors or any(v.size == 0 for v in vectors.values()):

@@ -2,9 +2,9 @@
 # midvbe/render.py: schematics and symbols from design/sizing.toml
 # ----------------------------------------------------------------------------------------------
 # Writes xschem/*.sch and xschem/*.sym (committed, each naming this command in its first line)
-# and build/layout/sizing.tcl, the layout scripts' copy. The arrays come from templates/, the
-# other cells from midvbe/cells.py. Every text is made before the first file is written, so a
-# bad sizing writes nothing.
+# and build/layout/sizing.tcl, the layout scripts' copy. The arrays, the mirror, the op-amp and
+# the start-up come from templates/, the tap selection and the block from midvbe/cells.py. Every
+# text is made before the first file is written, so a bad sizing writes nothing.
 from __future__ import annotations
 
 from pathlib import Path
@@ -22,6 +22,23 @@ def string_labels(top: str, foot: str, inner: str, n: int) -> tuple[str, str]:
     if n == 1:
         return top, foot
     return f"{top},{inner}[{n - 2}:0]", f"{inner}[{n - 2}:0],{foot}"
+
+
+def array_labels(top: str, foot: str, inner: str, series: int, strings: int) -> tuple[str, str]:
+    """Labels of the P and M pins of NAME[series*strings-1:0], `strings` parallel strings of
+    `series` elements from `top` to `foot`. Element k*strings+j is unit k of string j, unit 0
+    at the foot, so that the inner nodes of all strings form one range
+    inner[(series-1)*strings-1:0]."""
+    if strings == 1:
+        return string_labels(top, foot, inner, series)
+    if series == 1:
+        return f"{strings}*{top}", f"{strings}*{foot}"
+    hi = (series - 1) * strings - 1
+    return f"{strings}*{top},{inner}[{hi}:0]", f"{inner}[{hi}:0],{strings}*{foot}"
+
+
+def header(template: str) -> str:
+    return HEADER.replace("design/sizing.toml", f"templates/{template}.sch and design/sizing.toml")
 
 
 def tap_names(n_tap: int) -> list[str]:
@@ -48,8 +65,7 @@ def rarray_sch(s: Sizing, template: str) -> str:
         r2xl_hi=s.n_r2x_low - 1, r2xl_p=r2xl_p, r2xl_m=r2xl_m,
         r2xt_hi=s.n_tap - 1, r2xt_p=r2xt_p, r2xt_m=r2xt_m,
         r2xs_hi=s.n_shunt - 1, r2xs_p=r2xs_p, r2xs_m=r2xs_m,
-        ports=pins,
-        header=HEADER.replace("design/sizing.toml", "templates/midvbe_rarray.sch and design/sizing.toml"))
+        ports=pins, header=header("midvbe_rarray"))
 
 
 def pnp8_sch(s: Sizing, template: str) -> str:
@@ -59,7 +75,91 @@ def pnp8_sch(s: Sizing, template: str) -> str:
         m1=s.m1, n_q2=s.n_pnp * s.m1, n_qd=s.pnp_dummies,
         q1_hi=s.m1 - 1, q2_hi=s.n_pnp * s.m1 - 1, qd_hi=s.pnp_dummies - 1,
         core=f"{rows}x{cols}", q1_block=f"{q1_rows}x{q1_cols}", grid=f"{grid_rows}x{grid_cols}",
-        header=HEADER.replace("design/sizing.toml", "templates/midvbe_pnp8.sch and design/sizing.toml"))
+        header=header("midvbe_pnp8"))
+
+
+# ---- mirror, op-amp and start-up -------------------------------------------------------------
+
+# leg: its drain; the spares MS0 and MS1 drain to VDD
+MIRROR_LEGS = {"m1": "D1", "m2": "D2", "m3": "D3", "m4": "D4", "ms0": "VDD", "ms1": "VDD"}
+
+
+def mirror_sch(s: Sizing, template: str) -> str:
+    """Each leg: r_strings strings of r_series units from VDD to its source node s<leg>, then
+    n_series pfets in series from there to its drain, their bodies on the source node."""
+    m = s.mirror
+    values = {}
+    for leg, drain in MIRROR_LEGS.items():
+        values[f"{leg}_rp"], values[f"{leg}_rm"] = array_labels(
+            "VDD", f"s{leg}", f"r{leg}", m.r_series, m.r_strings)
+        values[f"{leg}_s"], values[f"{leg}_d"] = string_labels(f"s{leg}", drain, leg, m.n_series)
+    return Template(template).substitute(
+        w=f"{m.w_um:g}", l=f"{m.l_um:g}", n_hi=m.n_series - 1,
+        r_l=f"{m.r_l_um:g}", r_hi=m.r_series * m.r_strings - 1,
+        header=header("midvbe_mirror"), **values)
+
+
+def amp_sch(s: Sizing, template: str) -> str:
+    a, b = s.amp, s.amp_bias
+    strings = {  # name: top, foot, devices in series
+        "mn1":  ("f1", "VSS", a.sink_series),
+        "mn2":  ("f2", "VSS", a.sink_series),
+        "mnb":  ("nb", "VSS", a.sink_series),
+        "mnbr": ("rb", "VSS", a.sink_series),
+        "mnc":  ("nc", "VSS", a.casc_diode_series),
+        "mp3":  ("VDD", "y1", a.top_series),
+        "mp4":  ("VDD", "OUT", a.top_series),
+        "mnbl": ("bl", "VSS", a.bleed_series),
+        "mbl1": ("y1", "VSS", a.bleed_series),
+        "mbl2": ("OUT", "VSS", a.bleed_series),
+    }
+    labels = {}
+    for name, (top, foot, n) in strings.items():
+        # the top of a pfet string is at its source pins, of an nfet string at its drain pins
+        upper, lower = ("s", "d") if name.startswith("mp") else ("d", "s")
+        labels[f"{name}_{upper}"], labels[f"{name}_{lower}"] = string_labels(top, foot, name, n)
+    labels["rb_p"], labels["rb_m"] = string_labels("rr", "VSS", "rbn", b.rb_units)
+    sizes = {
+        "pair_w":         a.pair_w_um,
+        "pair_l":         a.pair_l_um,
+        "sink_w":         a.sink_w_um,
+        "sink_l":         a.sink_l_um,
+        "diode_w":        a.sink_diode_w_um,
+        "replica_w":      a.sink_replica_w_um,
+        "casc_w":         a.casc_w_um,
+        "casc_l":         a.casc_l_um,
+        "casc_diode_w":   a.casc_diode_w_um,
+        "casc_diode_l":   a.casc_diode_l_um,
+        "top_w":          a.top_w_um,
+        "top_l":          a.top_l_um,
+        "clamp_w":        a.clamp_w_um,
+        "clamp_l":        a.clamp_l_um,
+        "n_w":            b.n_w_um,
+        "n_l":            b.n_l_um,
+        "rb_l":           b.rb_l_um,
+        "p_w":            b.p_w_um,
+        "p_l":            b.p_l_um,
+        "start_w":        b.start_w_um,
+        "tail_w":         b.leg_w_um(b.tail_units),
+        "sink_leg_w":     b.leg_w_um(b.sink_units),
+        "clamp_leg_w":    b.leg_w_um(b.clamp_units),
+        "replica_leg_w":  b.leg_w_um(b.replica_units),
+        "casc_leg_w":     b.leg_w_um(b.casc_units),
+        "tail_replica_w": b.leg_w_um(b.tail_replica_units),
+        "bleed_w":        a.bleed_w_um,
+        "bleed_l":        a.bleed_l_um,
+        "bleed_leg_w":    b.leg_w_um(b.bleed_units),
+    }
+    return Template(template).substitute(
+        {k: f"{v:g}" for k, v in sizes.items()}, **labels,
+        pair_hi=a.pair_n - 1, sink_hi=a.sink_series - 1, casc_diode_hi=a.casc_diode_series - 1,
+        top_hi=a.top_series - 1, ratio_hi=b.n_ratio - 1, rb_hi=b.rb_units - 1,
+        bleed_hi=a.bleed_series - 1,
+        header=header("midvbe_amp"))
+
+
+def start_sch(s: Sizing, template: str) -> str:
+    return Template(template).substitute(header=header("midvbe_start"))
 
 
 def sizing_spice(s: Sizing) -> list[str]:
@@ -89,20 +189,20 @@ def sizing_tcl(s: Sizing) -> str:
     return "\n".join(lines) + "\n"
 
 
+TEMPLATES = {"midvbe_pnp8": pnp8_sch, "midvbe_rarray": rarray_sch, "midvbe_mirror": mirror_sch,
+             "midvbe_amp": amp_sch, "midvbe_start": start_sch}
+
+
 def outputs(root: Path, sizing_file: Path) -> dict[Path, str]:
     s = load(sizing_file)
-    templates = {name: (root / f"templates/{name}.sch").read_text()
-                 for name in ("midvbe_pnp8", "midvbe_rarray")}
-    texts = {
-        root / "xschem/midvbe_pnp8.sch": pnp8_sch(s, templates["midvbe_pnp8"]),
-        root / "xschem/midvbe_rarray.sch": rarray_sch(s, templates["midvbe_rarray"]),
-        root / "build/layout/sizing.tcl": sizing_tcl(s),
-    }
-    header = HEADER.replace("from design/sizing.toml", "(midvbe/cells.py) from design/sizing.toml")
+    texts = {root / f"xschem/{cell}.sch": fill(s, (root / f"templates/{cell}.sch").read_text())
+             for cell, fill in TEMPLATES.items()}
+    texts[root / "build/layout/sizing.tcl"] = sizing_tcl(s)
+    typed = HEADER.replace("from design/sizing.toml", "(midvbe/cells.py) from design/sizing.toml")
     for cell, make in cells.CELLS.items():
-        texts[root / f"xschem/{cell}.sch"] = make(s).text(header)
+        texts[root / f"xschem/{cell}.sch"] = make(s).text(typed)
     for cell, pins in cells.PORTS.items():
-        texts[root / f"xschem/{cell}.sym"] = cells.symbol(pins, HEADER)
+        texts[root / f"xschem/{cell}.sym"] = cells.symbol(pins, HEADER, cells.DIRECTIONS.get(cell))
     return texts
 
 

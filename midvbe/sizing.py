@@ -33,22 +33,54 @@ KEYS: dict[str, dict[str, tuple[type, float, float]]] = {
         "w_um": (float, 0.42, 1000.0),
         "l_um": (float, 0.5, 20.0),
         "n_series": (int, 1, 16),
-        "master_w_um": (float, 0.42, 1000.0),
-        "tail_w_um": (float, 0.42, 1000.0),
+        "r_l_um": (float, 0.5, 500.0),
+        "r_series": (int, 1, 200),
+        "r_strings": (int, 1, 32),
     },
     "amp": {
         "pair_w_um": (float, 0.42, 1000.0),
         "pair_l_um": (float, 0.5, 20.0),
         "pair_n": (int, 1, 64),
-        "load_w_um": (float, 0.42, 1000.0),
-        "load_l_um": (float, 0.5, 20.0),
-        "load_series": (int, 1, 16),
-        "stage2_w_um": (float, 0.42, 1000.0),
+        "sink_w_um": (float, 0.42, 1000.0),
+        "sink_l_um": (float, 0.5, 20.0),
+        "sink_series": (int, 1, 32),
+        "sink_diode_w_um": (float, 0.42, 1000.0),
+        "sink_replica_w_um": (float, 0.42, 1000.0),
+        "casc_w_um": (float, 0.42, 1000.0),
+        "casc_l_um": (float, 0.5, 20.0),
+        "casc_diode_w_um": (float, 0.42, 1000.0),
+        "casc_diode_l_um": (float, 0.5, 20.0),
+        "casc_diode_series": (int, 1, 32),
+        "top_w_um": (float, 0.42, 1000.0),
+        "top_l_um": (float, 0.5, 20.0),
+        "top_series": (int, 1, 32),
+        "clamp_w_um": (float, 0.42, 1000.0),
+        "clamp_l_um": (float, 0.5, 20.0),
+        "bleed_w_um": (float, 0.42, 100.0),
+        "bleed_l_um": (float, 0.5, 20.0),
+        "bleed_series": (int, 1, 16),
+    },
+    "amp_bias": {
+        "n_w_um": (float, 0.42, 1000.0),
+        "n_l_um": (float, 0.5, 20.0),
+        "n_ratio": (int, 2, 64),
+        "rb_units": (int, 1, 200),
+        "rb_l_um": (float, 0.5, 500.0),
+        "p_w_um": (float, 0.42, 100.0),
+        "p_l_um": (float, 0.5, 20.0),
+        "start_w_um": (float, 0.42, 1000.0),
+        "tail_units": (float, 0.1, 50.0),
+        "sink_units": (float, 0.1, 50.0),
+        "clamp_units": (float, 0.1, 50.0),
+        "replica_units": (float, 0.1, 50.0),
+        "casc_units": (float, 0.1, 50.0),
+        "tail_replica_units": (float, 0.1, 50.0),
+        "bleed_units": (float, 0.05, 50.0),
     },
 }
 
 # Tables the sizer writes for the record; render and the layouts read none of them.
-RECORD = ("run", "planning", "predicted", "budget")
+RECORD = ("run", "planning", "predicted", "budget", "loop")
 
 
 class SizingError(Exception):
@@ -60,8 +92,9 @@ class Mirror:
     w_um: float
     l_um: float
     n_series: int
-    master_w_um: float
-    tail_w_um: float
+    r_l_um: float
+    r_series: int
+    r_strings: int
 
 
 @dataclass(frozen=True)
@@ -69,10 +102,48 @@ class Amp:
     pair_w_um: float
     pair_l_um: float
     pair_n: int
-    load_w_um: float
-    load_l_um: float
-    load_series: int
-    stage2_w_um: float
+    sink_w_um: float
+    sink_l_um: float
+    sink_series: int
+    sink_diode_w_um: float
+    sink_replica_w_um: float
+    casc_w_um: float
+    casc_l_um: float
+    casc_diode_w_um: float
+    casc_diode_l_um: float
+    casc_diode_series: int
+    top_w_um: float
+    top_l_um: float
+    top_series: int
+    clamp_w_um: float
+    clamp_l_um: float
+    bleed_w_um: float
+    bleed_l_um: float
+    bleed_series: int
+
+
+@dataclass(frozen=True)
+class AmpBias:
+    n_w_um: float
+    n_l_um: float
+    n_ratio: int
+    rb_units: int
+    rb_l_um: float
+    p_w_um: float
+    p_l_um: float
+    start_w_um: float
+    tail_units: float
+    sink_units: float
+    clamp_units: float
+    replica_units: float
+    casc_units: float
+    tail_replica_units: float
+    bleed_units: float
+
+    def leg_w_um(self, units: float) -> float:
+        """Width of a leg on PB that carries `units` of the bias cell's current, on the 0.01 um
+        grid."""
+        return round(self.p_w_um * units, 2)
 
 
 @dataclass(frozen=True)
@@ -89,6 +160,7 @@ class Sizing:
     n_shunt: int
     mirror: Mirror
     amp: Amp
+    amp_bias: AmpBias
 
     @property
     def res_model(self) -> str:
@@ -185,4 +257,5 @@ def load(path: str | Path = "design/sizing.toml") -> Sizing:
                   n_r2x_low=got["rarray.n_r2x_low"], n_tap=got["rarray.n_tap"],
                   n_shunt=got["rarray.n_shunt"],
                   mirror=Mirror(**{k: got[f"mirror.{k}"] for k in KEYS["mirror"]}),
-                  amp=Amp(**{k: got[f"amp.{k}"] for k in KEYS["amp"]}))
+                  amp=Amp(**{k: got[f"amp.{k}"] for k in KEYS["amp"]}),
+                  amp_bias=AmpBias(**{k: got[f"amp_bias.{k}"] for k in KEYS["amp_bias"]}))

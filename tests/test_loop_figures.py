@@ -9,40 +9,59 @@ import tomllib
 import numpy as np
 import pytest
 
-from conftest import PDK_ROOT, xschem_netlist
+from conftest import PDK_ROOT, load_bench, xschem_netlist
 
 LIB  = PDK_ROOT / "sky130A/libs.tech/combined/sky130.lib.spice"
 SEED = 20261225
 VDD  = 3.3
 PFET = "msky130_fd_pr__pfet_g5v0d10v5"
 
-# every device with its drain or source on VDD, the top device of each stack
+NFET = "msky130_fd_pr__nfet_g5v0d10v5"
+
+# every branch from VDD, by the device that carries it (the first of a series group); the
+# mirror legs' resistors from VDD carry their leg's current
 LEGS = {
-    "M0":  "xmir.xm0_0",
-    "M1":  "xmir.xm1_0",
-    "M2":  "xmir.xm2_0",
-    "M3":  "xmir.xm3_0",
-    "M4":  "xmir.xm4_0",
-    "MT":  "xmir.xmt_0",
-    "MPU": "xstart.xmpu_0",
+    "M1":   "xmir.xm1_0",
+    "M2":   "xmir.xm2_0",
+    "M3":   "xmir.xm3_0",
+    "M4":   "xmir.xm4_0",
+    "MPA":  "xamp.xmpa",
+    "MPB":  "xamp.xmpb",
+    "MT":   "xamp.xmt",
+    "MB":   "xamp.xmb",
+    "MX":   "xamp.xmx",
+    "MR":   "xamp.xmr",
+    "MCN":  "xamp.xmcn",
+    "MRT":  "xamp.xmrt",
+    "MPBL": "xamp.xmpbl",
+    "MP3":  "xamp.xmp3_0",
+    "MP4":  "xamp.xmp4_0",
+    "MPSU": "xamp.xmpsu_0",
+    "MPU":  "xstart.xmpu_0",
 }
+NMOS_LEGS = {"MFT": "xamp.xmft"}
 IDLE = {
+    "MS0":  "xmir.xms0_0",
+    "MS1":  "xmir.xms1_0",
+    "MPD":  "xmir.xmpd",
+    "MPDB": "xamp.xmpdb",
     "MIP":  "xstart.xmip",
     "MIP0": "xtrim.xmip0",
     "MIP1": "xtrim.xmip1",
     "MIP2": "xtrim.xmip2",
     "MIP3": "xtrim.xmip3",
     "MIP4": "xtrim.xmip4",
-    "MPD":  "xmir.xmpd",
-    "MPDT": "xmir.xmpdt",
-    "MS0":  "xmir.xms0",
-    "MS1":  "xmir.xms1",
 }
-TAIL_UA   = 0.75
-MASTER    = 1.3
 IDLE_NA   = 1.0
 RIPPLE_V  = 0.01
 RIPPLE_HZ = 1e3
+LOOP      = load_bench("loop")
+
+
+def flat_names(netlist: str) -> str:
+    """xschem names a repeated instance X[k]; ngspice cannot address a device by such a name, so
+    the tests' copy calls it X_k."""
+    return re.sub(r"^(X\w+)\[(\d+)\]", r"\1_\2", netlist, flags=re.M)
 
 
 @pytest.fixture(scope="module")
@@ -51,7 +70,7 @@ def netlist(request, tmp_path_factory) -> str:
     text = xschem_netlist(request.config.rootpath / "xschem/midvbe_bgr.sch", folder / "net",
                           folder / "home")
     assert ".subckt midvbe_bgr " in text
-    return text
+    return flat_names(text)
 
 
 def bench_circuit(root, name: str) -> list[str]:
@@ -88,7 +107,8 @@ def figure(out: str, name: str) -> float:
 
 
 def supply_devices(netlist: str) -> set[str]:
-    """Paths below xdut of every MOS device whose drain or source is on midvbe_bgr's VDD."""
+    """Paths below xdut of every device, MOS or resistor, with a terminal on midvbe_bgr's VDD,
+    the repeated ones by their group (the name before _k)."""
     text = netlist.replace("\n+", " ")
     cells = {name: (pins.split(), body.splitlines()) for name, pins, body in
              re.findall(r"^\.subckt (\S+) ([^\n]*)\n(.*?)^\.ends", text, re.M | re.S)}
@@ -101,43 +121,94 @@ def supply_devices(netlist: str) -> set[str]:
         supply = {pin for pin, net in zip(pins, words[1:-1]) if net == "VDD"}
         for device in body:
             terms = device.split()
-            if len(terms) > 5 and "fet" in terms[5] and {terms[1], terms[3]} & supply:
-                found.add(f"{words[0]}.{terms[0]}".lower())
+            if len(terms) > 5 and "fet" in terms[5]:
+                ends = {terms[1], terms[3]}
+            elif len(terms) > 4 and "res_" in terms[4]:
+                ends = {terms[1], terms[2]}
+            else:
+                continue
+            if ends & supply:
+                group = re.sub(r"_\d+$", "", terms[0])
+                found.add(f"{words[0]}.{group}".lower())
     return found
 
 
 # ---- supply current against the sum of its branches ------------------------------------------
 
 def test_supply_current_against_its_branches(root, tmp_path, netlist):
-    assert supply_devices(netlist) == set(LEGS.values()) | set(IDLE.values())
-    i_ua = tomllib.loads((root / "design/sizing.toml").read_text())["bias"]["i_ua"]
+    """Every device with a terminal on VDD is one of the branches below, whose currents add up
+    to the supply current; the branches then against the sizer's own sum at tt and 3.3 V."""
+    groups = {re.sub(r"_\d+$", "", path) for path in {**LEGS, **NMOS_LEGS, **IDLE}.values()}
+    # M1..M4 reach VDD through their resistors
+    legs = {f"xmir.xm{k}" for k in "1234"}
+    resistors = {f"xmir.xrm{k}" for k in ("1", "2", "3", "4", "s0", "s1")}
+    assert supply_devices(netlist) == (groups - legs) | resistors
+    sizing = tomllib.loads((root / "design/sizing.toml").read_text())
+    i_ua = sizing["bias"]["i_ua"]
+    loop = sizing["loop"]
 
-    branches = LEGS | IDLE
+    branches = LEGS | NMOS_LEGS | IDLE
     control = ["op", "let idd_ua = -i(vvdd) * 1e6",
                "let va_vb_mv = (v(xdut.va) - v(xdut.vb)) * 1e3"]
-    control += [f"let i_{name.lower()} = @m.xdut.{path}.{PFET}[id] * 1e6"
-                for name, path in branches.items()]
+    control += [f"let i_{name.lower()} = @m.xdut.{path}.{NFET if name in NMOS_LEGS else PFET}[id]"
+                " * 1e6" for name, path in branches.items()]
     control += ["print idd_ua va_vb_mv " + " ".join(f"i_{name.lower()}" for name in branches)]
     out = ngspice(root, tmp_path / "op", netlist, "supply current and its branches",
                   bench_circuit(root, "iq.spice"), control)
 
     assert abs(figure(out, "va_vb_mv")) < 1.0
     idd = figure(out, "idd_ua")
-    current = {name: figure(out, f"i_{name.lower()}") for name in branches}
+    current = {name: abs(figure(out, f"i_{name.lower()}")) for name in branches}
     total = sum(current.values())
     idle_na = sum(current[name] for name in IDLE) * 1e3
-    print(f"supply current at tt: {idd:.4f} uA from the source, {total:.4f} uA summed; "
-          + ", ".join(f"{name} {current[name]:.4f}" for name in LEGS)
+    print(f"supply current at tt: {idd:.4f} uA from the source, {total:.4f} uA summed, sizer"
+          f" {sizing['predicted']['iq_ua_tt']:.4f} uA; "
+          + ", ".join(f"{name} {current[name]:.4f}" for name in LEGS | NMOS_LEGS)
           + f" uA; {len(IDLE)} idle devices {idle_na:.4f} nA together")
     assert total == pytest.approx(idd, rel=0.02)
-
-    # design currents
-    for leg in ("M1", "M2", "M3", "M4"):
-        assert current[leg] == pytest.approx(i_ua, rel=0.10), leg
-    assert current["M0"] == pytest.approx(MASTER * i_ua, rel=0.15)
-    assert current["MT"] == pytest.approx(TAIL_UA, rel=0.15)
     for name in IDLE:
-        assert abs(current[name]) < IDLE_NA * 1e-3, name
+        assert current[name] < IDLE_NA * 1e-3, name
+
+    # the sizer's branches: the legs at the branch current, the bias cell and the legs on PB in
+    # units of its current, the start-ups' pull-ups
+    bias = loop["bias_ua"]
+    for leg in ("M1", "M2", "M3", "M4"):
+        assert current[leg] == pytest.approx(i_ua, rel=0.02), leg
+    for name in ("MPA", "MPB"):
+        assert current[name] == pytest.approx(bias, rel=0.05), name
+    for name, leg in (("MT", "tail"), ("MB", "sink"), ("MCN", "casc"), ("MR", "replica"),
+                      ("MRT", "tail_replica"), ("MPBL", "bleed"), ("MX", "clamp")):
+        assert current[name] == pytest.approx(loop[f"{leg}_leg_ua"], rel=0.05), name
+    for name in ("MPSU", "MPU"):
+        assert current[name] == pytest.approx(loop["pullup_ua_tt"], rel=0.05), name
+    # The sizer leaves out the tail clamp's follower MFT, which stays a little on
+    assert current["MFT"] < 0.02 * idd
+    assert idd == pytest.approx(sizing["predicted"]["iq_ua_tt"], rel=0.03)
+
+
+# ---- the loop's unity-gain frequency and phase margin against the sizer's poles --------------
+
+def test_loop_against_the_sizers_poles(root, tmp_path, netlist):
+    """The loop bench at tt against the sizer's hand calculation: the legs' and the pair's
+    transconductance into pgate's capacitance, va and vb loaded by the pair's gates, the top
+    mirror's pole and zero. A factor of 2 in pgate's capacitance moves the crossing by 2, and one
+    in the top mirror's pole moves the margin by about 8 degrees."""
+    deck = (root / "benches/loop.spice").read_text().splitlines()
+    circuit = deck[1:deck.index(".control")]
+    folder = tmp_path / "loop"
+    folder.mkdir()
+    shutil.copy(root / "benches/loop.ctl", folder)
+    # loop.ctl's own control section runs first and writes loop.txt
+    out = ngspice(root, folder, netlist, "loop at tt", circuit + [".include loop.ctl"],
+                  ["op", "let va_vb_mv = (v(va) - v(vb)) * 1e3", "print va_vb_mv"])
+    assert abs(figure(out, "va_vb_mv")) < 1.0
+    freqs, loop_t = LOOP.read_loop(folder / "loop.txt")
+    values = LOOP.figures(freqs, loop_t)
+    sizer = tomllib.loads((root / "design/sizing.toml").read_text())["loop"]
+    print(f"loop at tt: bench {values['ugf_khz']:.2f} kHz, {values['phase_margin_deg']:.2f} deg;"
+          f" sizer {sizer['ugf_khz']:.2f} kHz, {sizer['phase_margin_deg']:.2f} deg")
+    assert values["ugf_khz"] == pytest.approx(sizer["ugf_khz"], rel=0.25)
+    assert values["phase_margin_deg"] == pytest.approx(sizer["phase_margin_deg"], abs=6.0)
 
 
 # ---- PSRR at 1 kHz, AC against a transient ---------------------------------------------------

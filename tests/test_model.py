@@ -8,7 +8,8 @@ import shutil
 import numpy as np
 import pytest
 
-from midvbe import model, sizer
+from midvbe import model
+from midvbe.sizer.__main__ import main as size_main
 
 K_OVER_Q = 8.617333262e-5
 FIT = "design/fit.toml"
@@ -141,7 +142,7 @@ def test_bad_fit_file_fails_and_writes_nothing(tmp_path, capsys, request, edit, 
 
     out = tmp_path / "out"
     before = sorted(p.name for p in (root / "design").iterdir())
-    assert sizer.main(root, out=out) == 1
+    assert size_main(root, out=out) == 1
     said = capsys.readouterr().err
     assert says in said and str(fit_path) in said
     assert sorted(p.name for p in (root / "design").iterdir()) == before

@@ -2,12 +2,13 @@
 # test_netlists.py: the schematics' netlists hold the sizing's units
 # ----------------------------------------------------------------------------------------------
 import re
+import subprocess
 from collections import Counter, defaultdict
 
 import pytest
 
-from midvbe import render
-from midvbe.sizing import load
+from midvbe import cells, render
+from midvbe.sizing import SizingError, load
 
 from conftest import xschem_netlist
 
@@ -109,3 +110,239 @@ def test_a_wrong_count_is_seen(root, project_copy, tmp_path):
     netlist = small_netlist(root, project_copy, tmp_path, "midvbe_rarray")
     with pytest.raises(AssertionError):
         rarray_checks(netlist, root / "design/sizing.toml")
+
+
+# ---- mirror, op-amp and start-up -------------------------------------------------------------
+
+PFET, NFET = "sky130_fd_pr__pfet_g5v0d10v5", "sky130_fd_pr__nfet_g5v0d10v5"
+RES = "sky130_fd_pr__res_xhigh_po_1p41"
+
+
+def parallel(model, w, l, nets, count=1):
+    """`count` devices in parallel, pins D G S B."""
+    return {"kind": "parallel", "model": model, "w": w, "l": l, "nets": nets, "count": count}
+
+
+def stack(model, w, l, gate, body, top, foot, series, strings=1):
+    """`strings` strings of `series` devices from top to foot: the source end of a pfet string,
+    the drain end of an nfet string, either end of a resistor string. A resistor has no width
+    or gate."""
+    return {"kind": "stack", "model": model, "w": w, "l": l, "gate": gate, "body": body,
+            "top": top, "foot": foot, "series": series, "strings": strings}
+
+
+def mirror_spec(s):
+    m = s.mirror
+    spec = {"MPD": parallel(PFET, 4, 0.5, ("PGATE", "PDB", "VDD", "VDD"))}
+    for leg, drain in (("M1", "D1"), ("M2", "D2"), ("M3", "D3"), ("M4", "D4"),
+                       ("MS0", "VDD"), ("MS1", "VDD")):
+        source = f"s{leg.lower()}"
+        spec[f"R{leg}"] = stack(RES, None, m.r_l_um, None, "VDD", "VDD", source, m.r_series,
+                                m.r_strings)
+        spec[leg] = stack(PFET, m.w_um, m.l_um, "PGATE", source, source, drain, m.n_series)
+    return spec
+
+
+def amp_spec(s):
+    a, b = s.amp, s.amp_bias
+    legs = {"MT": ("TAIL", b.tail_units), "MB": ("nb", b.sink_units),
+            "MX": ("dx", b.clamp_units), "MR": ("dr", b.replica_units),
+            "MCN": ("nc", b.casc_units), "MRT": ("gt", b.tail_replica_units),
+            "MPBL": ("bl", b.bleed_units)}
+    spec = {
+        # bias cell and its start-up
+        "MPA": parallel(PFET, b.p_w_um, b.p_l_um, ("na", "pb", "VDD", "VDD")),
+        "MPB": parallel(PFET, b.p_w_um, b.p_l_um, ("pb", "pb", "VDD", "VDD")),
+        "MNA": parallel(NFET, b.n_w_um, b.n_l_um, ("na", "na", "VSS", "VSS")),
+        "MNBB": parallel(NFET, b.n_w_um, b.n_l_um, ("pb", "na", "rr", "VSS"), b.n_ratio),
+        "RB": stack(RES, None, b.rb_l_um, None, "VSS", "rr", "VSS", b.rb_units),
+        "MPSU": stack(PFET, 0.5, 20, "PD", "VDD", "VDD", "su", 8),
+        "MNSU": parallel(NFET, b.start_w_um, b.n_l_um, ("su", "na", "VSS", "VSS")),
+        "MSUOFF": parallel(NFET, 0.42, 0.5, ("su", "PD", "VSS", "VSS")),
+        "MSU": parallel(NFET, 0.5, 20, ("pb", "su", "VSS", "VSS")),
+        "MPDB": parallel(PFET, 2, 0.5, ("pb", "PDB", "VDD", "VDD")),
+        "MPDNA": parallel(NFET, 0.42, 0.5, ("na", "PD", "VSS", "VSS")),
+        # folded cascode
+        "MP1": parallel(PFET, a.pair_w_um, a.pair_l_um, ("f1", "INN", "TAIL", "TAIL"), a.pair_n),
+        "MP2": parallel(PFET, a.pair_w_um, a.pair_l_um, ("f2", "INP", "TAIL", "TAIL"), a.pair_n),
+        "MN1": stack(NFET, a.sink_w_um, a.sink_l_um, "nb", "VSS", "f1", "VSS", a.sink_series),
+        "MN2": stack(NFET, a.sink_w_um, a.sink_l_um, "nb", "VSS", "f2", "VSS", a.sink_series),
+        "MNB": stack(NFET, a.sink_diode_w_um, a.sink_l_um, "nb", "VSS", "nb", "VSS",
+                     a.sink_series),
+        "MC1": parallel(NFET, a.casc_w_um, a.casc_l_um, ("y1", "nc", "f1", "VSS")),
+        "MC2": parallel(NFET, a.casc_w_um, a.casc_l_um, ("OUT", "nc", "f2", "VSS")),
+        "MNC": stack(NFET, a.casc_diode_w_um, a.casc_diode_l_um, "nc", "VSS", "nc", "VSS",
+                     a.casc_diode_series),
+        "MP3": stack(PFET, a.top_w_um, a.top_l_um, "y1", "VDD", "VDD", "y1", a.top_series),
+        "MP4": stack(PFET, a.top_w_um, a.top_l_um, "y1", "VDD", "VDD", "OUT", a.top_series),
+        # clamps of NB and TAIL
+        "MNBR": stack(NFET, a.sink_replica_w_um, a.sink_l_um, "rb", "VSS", "rb", "VSS",
+                      a.sink_series),
+        "MNXR": parallel(NFET, 16, 0.5, ("dr", "dr", "rb", "VSS")),
+        "MNX": parallel(NFET, 16, 0.5, ("dx", "dr", "nb", "VSS")),
+        "MPR": parallel(PFET, a.clamp_w_um, a.clamp_l_um, ("VSS", "INP", "rt", "rt")),
+        "MFTR": parallel(NFET, 4, 1, ("gt", "gt", "rt", "VSS")),
+        "MFT": parallel(NFET, 4, 1, ("VDD", "gt", "TAIL", "VSS")),
+        # bleeders on the top mirror's two sides
+        "MNBL": stack(NFET, a.bleed_w_um, a.bleed_l_um, "bl", "VSS", "bl", "VSS",
+                      a.bleed_series),
+        "MBL1": stack(NFET, a.bleed_w_um, a.bleed_l_um, "bl", "VSS", "y1", "VSS",
+                      a.bleed_series),
+        "MBL2": stack(NFET, a.bleed_w_um, a.bleed_l_um, "bl", "VSS", "OUT", "VSS",
+                      a.bleed_series),
+    }
+    for name, (drain, units) in legs.items():
+        spec[name] = parallel(PFET, b.leg_w_um(units), b.p_l_um, (drain, "pb", "VDD", "VDD"))
+    return spec
+
+
+def start_spec(s):
+    spec = {
+        "MIP": parallel(PFET, 2, 0.5, ("PDB", "PD", "VDD", "VDD")),
+        "MIN": parallel(NFET, 1, 0.5, ("PDB", "PD", "VSS", "VSS")),
+        "MPU": stack(PFET, 0.5, 20, "PD", "VDD", "VDD", "kick", 8),
+        "MDET": parallel(NFET, 4, 8, ("kick", "VRPTAT", "VSS", "VSS")),
+        "MKOFF": parallel(NFET, 0.42, 0.5, ("kick", "PD", "VSS", "VSS")),
+        "MKICK": parallel(NFET, 0.5, 20, ("PGATE", "kick", "VSS", "VSS")),
+    }
+    for net in ("VA", "VB", "VRPTAT", "VTOP", "VREF"):
+        spec[f"MPD{net}"] = parallel(NFET, 0.42, 0.5, (net, "PD", "VSS", "VSS"))
+    return spec
+
+
+SPECS = {"midvbe_mirror": mirror_spec, "midvbe_amp": amp_spec, "midvbe_start": start_spec}
+
+
+def size(rest: str, key: str) -> float:
+    return float(re.search(rf"\b{key}=(\S+)", rest)[1])
+
+
+def strings_of(units, top: str, foot: str, upper: int, lower: int, directed=True) -> list[int]:
+    """Lengths of the strings that units (pin lists) form from top to foot, from the pin `upper`
+    of each unit to its pin `lower` (either way round unless directed); fails on a unit that no
+    string takes."""
+    left = list(units)
+    lengths = []
+    while left:
+        net, n = top, 0
+        while net != foot:
+            ends = (upper,) if directed else (upper, lower)
+            step = [u for u in left if any(u[k] == net for k in ends)]
+            assert step, f"no unit from {net} towards {foot}"
+            unit = step[0]
+            left.remove(unit)
+            net, n = (unit[lower] if unit[upper] == net else unit[upper]), n + 1
+        lengths.append(n)
+    return lengths
+
+
+def cell_checks(netlist: str, cell: str, sizing_file) -> None:
+    spec = SPECS[cell](load(sizing_file))
+    assert re.search(rf"^\.subckt {cell} {' '.join(cells.PORTS[cell])}$", netlist, re.M)
+    groups = defaultdict(list)
+    for name, pins, model, rest in devices(netlist):
+        groups[group(name)].append((pins, model, rest))
+    assert set(groups) == set(spec)
+    named = set(cells.PORTS[cell])
+    for want in spec.values():
+        named |= set(want["nets"]) if want["kind"] == "parallel" else {want["top"], want["foot"]}
+    inner = Counter()
+    for name, want in spec.items():
+        found = groups[name]
+        for pins, model, rest in found:
+            assert model == want["model"], name
+            assert size(rest, "L") == pytest.approx(want["l"]), f"{name}: L"
+            if want["w"] is not None:
+                assert size(rest, "W") == pytest.approx(want["w"]), f"{name}: W"
+        if want["kind"] == "parallel":
+            assert len(found) == want["count"], f"{name}: {len(found)} in parallel"
+            assert all(tuple(pins) == want["nets"] for pins, _, _ in found), name
+            continue
+        assert len(found) == want["series"] * want["strings"], f"{name}: units"
+        units = [pins for pins, _, _ in found]
+        if want["model"] == RES:
+            assert all(pins[2] == want["body"] for pins in units), f"{name}: body"
+            lengths = strings_of(units, want["top"], want["foot"], 1, 0, directed=False)
+        else:
+            assert all(pins[1] == want["gate"] and pins[3] == want["body"] for pins in units), \
+                f"{name}: gate or body"
+            upper, lower = (2, 0) if want["model"] == PFET else (0, 2)
+            lengths = strings_of(units, want["top"], want["foot"], upper, lower)
+        assert lengths == [want["series"]] * want["strings"], f"{name}: strings {lengths}"
+        for pins, _, _ in found:
+            inner.update(net for net in pins if net not in named)
+    # every other net is an inner node of one string, between two of its units
+    assert all(count == 2 for count in inner.values()), inner
+    every = {net for found in groups.values() for pins, _, _ in found for net in pins}
+    assert every <= named | set(inner), every - named - set(inner)
+
+
+def units_of(spec) -> Counter:
+    return Counter({name: want["count"] if want["kind"] == "parallel"
+                    else want["series"] * want["strings"] for name, want in spec.items()})
+
+
+@pytest.mark.parametrize("cell", sorted(SPECS))
+def test_cell_has_the_devices_of_the_sizing(root, tmp_path, cell):
+    netlist = xschem_netlist(root / f"xschem/{cell}.sch", tmp_path / "net", tmp_path / "home")
+    cell_checks(netlist, cell, root / "design/sizing.toml")
+
+
+# counts raised from the project's sizing, each within its range
+RAISED = {"pair_n": 3, "r_strings": 2, "sink_series": 2}
+
+
+def test_cells_follow_a_changed_sizing(root, project_copy, tmp_path):
+    sizing = project_copy / "design/sizing.toml"
+    text = sizing.read_text()
+    for key, step in RAISED.items():
+        text, n = re.subn(rf"(?m)^({key}\s*=\s*)(\d+)$",
+                          lambda m: f"{m[1]}{int(m[2]) + step}", text)
+        assert n == 1, key
+    sizing.write_text(text)
+    render.main(project_copy)
+    before, after = load(root / "design/sizing.toml"), load(sizing)
+    for cell in ("midvbe_amp", "midvbe_mirror"):
+        netlist = xschem_netlist(project_copy / f"xschem/{cell}.sch", tmp_path / cell,
+                                 tmp_path / "home")
+        cell_checks(netlist, cell, sizing)
+        with pytest.raises(AssertionError):
+            cell_checks(netlist, cell, root / "design/sizing.toml")
+        if cell == "midvbe_amp":
+            counts = Counter(group(name) for name, *_ in devices(netlist))
+            assert counts["MP1"] == counts["MP2"] == before.amp.pair_n + RAISED["pair_n"]
+            assert counts["MN1"] == counts["MNBR"] == before.amp.sink_series + RAISED["sink_series"]
+    assert after.mirror.r_strings == before.mirror.r_strings + RAISED["r_strings"]
+
+
+@pytest.mark.parametrize("pattern, replace, says", [
+    (r"(?m)^sink_series\s*=.*\n", "", "[amp] sink_series: missing"),
+    (r"(?m)^rb_units\s*=.*\n", "", "[amp_bias] rb_units: missing"),
+    (r"(?m)^r_strings(\s*)=.*$", r"r_strings\1= 2.5",
+     "[mirror] r_strings: 2.5 is not a whole number"),
+    (r"(?m)^p_w_um(\s*)=.*$", r'p_w_um\1= "4"', "[amp_bias] p_w_um: '4' is not a number"),
+    (r"(?m)^casc_w_um(\s*)=.*$", r"casc_w_um\1= 20..0", "not TOML"),
+])
+def test_a_bad_cell_sizing_writes_nothing(project_copy, pattern, replace, says):
+    sizing = project_copy / "design/sizing.toml"
+    text, n = re.subn(pattern, replace, sizing.read_text())
+    assert n == 1
+    sizing.write_text(text)
+    before = {p: p.read_bytes() for p in project_copy.rglob("*") if p.is_file()}
+    with pytest.raises(SizingError, match=re.escape(says)):
+        render.main(project_copy)
+    after = {p: p.read_bytes() for p in project_copy.rglob("*") if p.is_file()}
+    assert after == before, "render wrote files from a bad sizing"
+
+
+def test_no_startup_fault_takes_out_mkick(root, project_copy, tmp_path):
+    fault = root / "tests/faults/no_startup.patch"
+    run = subprocess.run(["patch", "-p1", "-i", str(fault)], cwd=project_copy,
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    render.main(project_copy)
+    netlist = xschem_netlist(project_copy / "xschem/midvbe_start.sch", tmp_path / "net",
+                             tmp_path / "home")
+    expected = units_of(start_spec(load(root / "design/sizing.toml")))
+    del expected["MKICK"]
+    assert Counter(group(name) for name, *_ in devices(netlist)) == expected

@@ -9,7 +9,9 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from midvbe import card, model, sizer
+from midvbe import card, model
+from midvbe.sizer import Corner, SizerError, core, files, loop, mirror, trim
+from midvbe.sizer.__main__ import check_limits, main
 from midvbe.fit import differences
 from midvbe.sizing import load
 
@@ -53,75 +55,91 @@ def figures(out: str, name: str) -> list[float]:
     ({"ss_cold_2v4": 10.6, "tt": 4.6}, ("ss_cold_2v4", 10.6)),
 ])
 def test_greatest_supply_current_both_orders(iq, worst):
-    assert sizer.worst_supply(iq) == worst
+    assert files.worst_supply(iq) == worst
 
 
 def test_no_corner_fails():
-    with pytest.raises(sizer.SizerError):
-        sizer.worst_supply({})
+    with pytest.raises(SizerError):
+        files.worst_supply({})
 
 
-def test_supply_current_by_hand_at_tt(fit):
-    """Four branches and 1.3 branches in M0 at I, and the op-amp tail's 0.75 uA."""
-    core = model.Core(fit, 8, 4, 3)
-    i_ua = float(core.current(27.0)) * 1e6
-    tt = sizer.Corner("tt", 3.3, 27.0, "nom")
-    assert sizer.supply_current(fit, 3, 4, tt) == pytest.approx(5.3 * i_ua + 0.75, rel=1e-9)
+def test_supply_current_by_hand():
+    """Legs on PB of 2.0 (tail), 0.44 (the sinks' diode), 0.06 (NB's clamp, into the same
+    diode), 0.08, 0.16, 0.06 and 0.05 uA, a unit of 0.4 uA: the bias cell's 0.8, the legs' 2.85,
+    and two folded branches of 3 x (0.44 + 0.06) - 1.0 + 0.05 = 0.55 uA each from VDD: 4.75 uA;
+    with four legs of 1.3 uA and two pull-ups of 0.2."""
+    branches = loop.Branches(0.4, {"tail": 2.0, "sink": 0.44, "clamp": 0.06, "replica": 0.08,
+                                   "casc": 0.16, "tail_replica": 0.06, "bleed": 0.05})
+    assert branches.sink == pytest.approx(1.5, rel=1e-12)
+    assert branches.fold == pytest.approx(0.55, rel=1e-12)
+    assert branches.supply() == pytest.approx(4.75, rel=1e-12)
+    assert loop.supply_current(1.3, branches, 0.2) == pytest.approx(5.2 + 4.75 + 0.4, rel=1e-12)
 
 
-def test_supply_current_follows_the_res_corner(fit):
-    low = sizer.supply_current(fit, 3, 4, sizer.Corner("ff", 5.0, 125.0, "low"))
-    nom = sizer.supply_current(fit, 3, 4, sizer.Corner("ff", 5.0, 125.0, "nom"))
+def test_branch_current_follows_the_res_corner(fit):
+    low = core.core_current(fit, 3, 4, Corner("ff", "ff", 5.0, 125.0, "low"))
+    nom = core.core_current(fit, 3, 4, Corner("ff", "ff", 5.0, 125.0, "nom"))
     assert low > nom
 
 
 # ---- the sizer's own limits, just inside and just past ------------------------------------------
 
-def trim(low, high, need_low=1.19, need_high=1.25):
-    return sizer.Trim(26, 10, low, high, need_low, need_high, 0.35)
+def trim_of(low, high, need_low=1.19, need_high=1.25):
+    return trim.Trim(26, 10, low, high, need_low, need_high, 0.35)
 
 
-@pytest.mark.parametrize("iq, missed", [(21.99, False), (22.0, False), (22.01, True)])
-def test_supply_limit_at_ff_hot(iq, missed):
-    d = SimpleNamespace(iq_ua={"tt": 6.8, "ff_hot_5v0": iq}, trim=trim(1.18, 1.26))
-    assert bool(sizer.check_limits(d)) == missed
+def design(iq, pm=65.0, low=1.18, high=1.26):
+    return SimpleNamespace(iq_ua=iq, trim=trim_of(low, high),
+                           loop=SimpleNamespace(pm_deg=pm, slew_v_per_us=0.1))
+
+
+@pytest.mark.parametrize("iq, missed", [
+    ({"tt": 9.7, "ff_hot_5v0": 19.99}, False), ({"ff_hot_5v0": 20.0, "tt": 9.7}, False),
+    ({"tt": 9.7, "ff_hot_5v0": 20.01}, True), ({"ff_hot_5v0": 15.0, "sf_hot_2v4": 20.01}, True),
+    ({"sf_hot_2v4": 20.01, "ff_hot_5v0": 15.0}, True)])
+def test_supply_cap_at_every_corner(iq, missed):
+    assert bool(check_limits(design(iq))) == missed
+
+
+@pytest.mark.parametrize("pm, missed", [(55.0, False), (54.99, True), (70.0, False)])
+def test_phase_margin_limit(pm, missed):
+    assert bool(check_limits(design({"tt": 9.7}, pm=pm))) == missed
 
 
 @pytest.mark.parametrize("low, high, missed", [
     (1.19, 1.25, False), (1.1901, 1.25, True), (1.19, 1.2499, True), (1.18, 1.26, False)])
 def test_trim_range_against_its_spread(low, high, missed):
-    d = SimpleNamespace(iq_ua={"ff_hot_5v0": 10.0}, trim=trim(low, high))
-    assert bool(sizer.check_limits(d)) == missed
+    assert bool(check_limits(design({"tt": 9.7}, low=low, high=high))) == missed
 
 
-def test_missing_ff_hot_corner_is_a_miss():
-    d = SimpleNamespace(iq_ua={"tt": 6.8}, trim=trim(1.18, 1.26))
-    assert sizer.check_limits(d)
+def test_a_supply_current_that_is_no_number_is_a_miss():
+    assert check_limits(design({"tt": float("nan")}))
+    assert check_limits(design({}))
 
 
 def test_trim_covers_both_targets_with_spread(fit):
-    core = model.Core(fit, 8, 4, 3)
-    k = -core.parts_at(27.0)[2] / core.parts_at(27.0)[3]
+    core_ = model.Core(fit, 8, 4, 3)
+    k = -core_.parts_at(27.0)[2] / core_.parts_at(27.0)[3]
     targets = [1.234, 1.213]
-    got = sizer.lay_out_trim(core, k, targets, 3, 30)
-    band = (sizer.PLANNING_SPREAD_PCT + sizer.RANGE_MARGIN_PCT) / 100
+    got = trim.lay_out_trim(core_, k, targets, 3, 30)
+    band = (trim.PLANNING_SPREAD_PCT + trim.RANGE_MARGIN_PCT) / 100
     assert got.low_v <= 1.213 * (1 - band) and got.high_v >= 1.234 * (1 + band)
-    assert sizer.drawable(3, 30, got.n_low, 32, got.n_shunt)
+    assert trim.drawable(3, 30, got.n_low, 32, got.n_shunt)
     # a spread the 64 shunt units cannot reach
-    with pytest.raises(sizer.SizerError, match="covers"):
-        sizer.lay_out_trim(core, k, targets, 3, 30, spread_pct=60.0)
+    with pytest.raises(SizerError, match="covers"):
+        trim.lay_out_trim(core_, k, targets, 3, 30, spread_pct=60.0)
 
 
 @pytest.mark.parametrize("counts, ok", [
     ((3, 30, 26, 32, 10), True), ((3, 30, 27, 32, 7), False), ((2, 20, 17, 32, 6), True),
     ((2, 21, 17, 32, 6), False)])
 def test_array_row_takes_one_odd_group(counts, ok):
-    assert sizer.drawable(*counts) == ok
+    assert trim.drawable(*counts) == ok
 
 
 def test_committed_sizing_is_drawable(root):
     s = load(root / "design/sizing.toml")
-    assert sizer.drawable(*s.groups.values())
+    assert trim.drawable(*s.groups.values())
 
 
 # ---- the committed predictions ------------------------------------------------------------------
@@ -140,18 +158,18 @@ def test_predicted_csv_matches_the_sizing(root, predicted):
 
 
 def test_make_size_reproduces_the_committed_files(root, tmp_path):
-    assert sizer.main(root, out=tmp_path) == 0
+    assert main(root, out=tmp_path) == 0
     old = (root / "design/sizing.toml").read_text()
     assert differences(old, (tmp_path / "sizing.toml").read_text()) == []
-    assert sizer.csv_differences((root / "design/predicted.csv").read_text(),
+    assert files.csv_differences((root / "design/predicted.csv").read_text(),
                                  (tmp_path / "predicted.csv").read_text()) == []
-    assert sizer.spice_numbers((root / "design/sizing.spice").read_text()) == \
-        sizer.spice_numbers((tmp_path / "sizing.spice").read_text())
+    assert files.spice_numbers((root / "design/sizing.spice").read_text()) == \
+        files.spice_numbers((tmp_path / "sizing.spice").read_text())
 
 
 def test_size_around_a_current_writes_only_its_folder(root, tmp_path):
     before = {p.name: p.read_bytes() for p in (root / "design").iterdir()}
-    assert sizer.main(root, i_target_ua=1.5, out=tmp_path / "explore") == 0
+    assert main(root, i_target_ua=1.5, out=tmp_path / "explore") == 0
     written = sorted(p.name for p in (tmp_path / "explore").iterdir())
     assert written == ["predicted.csv", "sizing.spice", "sizing.toml"]
     got = tomllib.loads((tmp_path / "explore/sizing.toml").read_text())
@@ -163,53 +181,120 @@ def test_size_around_a_current_writes_only_its_folder(root, tmp_path):
 
 @pytest.fixture(scope="module")
 def devices(tmp_path_factory, predicted):
-    return sizer.characterise(tmp_path_factory.mktemp("mos"), predicted["bias"]["i_ua"] * 1e-6,
-                              sizer.TAIL_UA * 1e-6, predicted["amp"]["pair_n"])
+    return loop.characterise(tmp_path_factory.mktemp("mos"), branches_of(predicted))
 
 
-def test_pair_gate_capacitance_against_an_ac_run(tmp_path, predicted, devices):
-    """Cgg of one input device from the sizer's operating-point read-out, against the gate's AC
-    current at 1 kHz with source, drain and bulk held (a second simulation)."""
+def branches_of(predicted):
+    legs = {name: predicted["loop"][f"{name}_leg_ua"] for name in {**loop.LEGS, **loop.NB_LEGS}}
+    return loop.Branches(predicted["loop"]["bias_ua"], legs)
+
+
+def test_pair_gate_capacitance_against_an_ac_run(tmp_path, predicted):
+    """Cgg of one input finger at its share of the tail, from the sizer's operating-point
+    read-out, against the gate's AC current at 1 kHz with source, drain and bulk held (a second
+    simulation); the input capacitance of the sizing is the fingers of one side."""
     fingers = predicted["amp"]["pair_n"]
-    vg = 3.3 - devices.pair_vsg_v
+    gm_per_a, caps = loop.characterise(tmp_path / "mos", branches_of(predicted))
+    current = predicted["loop"]["tail_ua"] * 1e-6 / 2 / fingers
+    w, l = predicted["amp"]["pair_w_um"], predicted["amp"]["pair_l_um"]
+    diode = "\n".join([
+        "* one input finger as a diode", f".lib {LIB} tt", "vs s 0 3.3",
+        f"xm g g s s sky130_fd_pr__pfet_g5v0d10v5 w={w:g} l={l:g}", f"ig g 0 dc {current:.9g}",
+        ".control", "set num_threads=1", "op", "let vg = v(g)", "print vg", ".endc", ".end"])
+    vg = figures(ngspice(tmp_path / "op", diode), "vg")[0]
     deck = "\n".join([
-        "* gate capacitance of one input device",
+        "* gate capacitance of one input finger",
         f".lib {LIB} tt",
         "vs s 0 3.3",
         f"vg g 0 dc {vg:.9g} ac 1",
         f"vd d 0 dc {vg:.9g}",
-        f"xm d g s s sky130_fd_pr__pfet_g5v0d10v5 w={sizer.PAIR_FINGER_W_UM:g}"
-        f" l={sizer.PAIR_L_UM:g}",
+        f"xm d g s s sky130_fd_pr__pfet_g5v0d10v5 w={w:g} l={l:g}",
         ".control", "set num_threads=1", "ac lin 1 1k 1k",
         "let cgg = abs(imag(i(vg))) / (2 * 3.14159265 * 1e3)", "print cgg", ".endc", ".end"])
     cgg = figures(ngspice(tmp_path / "ac", deck), "cgg")[0]
-    assert devices.pair_cgg_f == pytest.approx(cgg, rel=0.05)
-    assert predicted["budget"]["pair_cgg_pf"] == pytest.approx(cgg * fingers * 1e12, rel=0.05)
-    # the charge is Cgg times VSG
-    assert predicted["budget"]["pair_charge_pc"] == pytest.approx(
-        predicted["budget"]["pair_cgg_pf"] * devices.pair_vsg_v, rel=0.01)
+    assert caps.finger_cgg_f[fingers] == pytest.approx(cgg, rel=0.05)
+    assert predicted["loop"]["input_pf"] == pytest.approx(cgg * fingers * 1e12, rel=0.05)
 
 
-def test_offset_and_mirror_budgets_by_hand(predicted, devices):
-    """Pelgrom: sigma(dVT) = A / sqrt(W L) a device, sqrt(2) for a pair, at the card's A."""
+def test_offset_and_mirror_budgets_by_hand(predicted):
+    """Pelgrom: sigma(dVT) = A / sqrt(W L) a device, sqrt(2) for a pair, at the card's A; the
+    degenerated leg's two terms through gm R at the card's resistor body mismatch."""
     a_p = card.vth_mismatch_mv_um("sky130_fd_pr__pfet_g5v0d10v5")
-    amp, mirror, budget = predicted["amp"], predicted["mirror"], predicted["budget"]
+    amp, legs, budget = predicted["amp"], predicted["mirror"], predicted["budget"]
     pair = math.sqrt(2) * a_p / math.sqrt(amp["pair_n"] * amp["pair_w_um"] * amp["pair_l_um"])
-    assert budget["pair_sigma_mv"] == pytest.approx(pair, rel=1e-3)
-    assert budget["vos_sigma_mv"] == pytest.approx(math.hypot(pair, budget["load_sigma_mv"]),
-                                                   rel=1e-3)
-    assert budget["pair_area_um2"] == pytest.approx(
-        amp["pair_n"] * amp["pair_w_um"] * amp["pair_l_um"])
-    area = mirror["w_um"] * mirror["l_um"] * mirror["n_series"]
-    assert budget["mirror_area_um2"] == pytest.approx(area)
-    # dI/I of a leg against M2 = gm/I x sqrt(2) A / sqrt(W L n_series), gm/I of that stack
-    gm_per_a = devices.mirror_gm_per_a[mirror["n_series"], mirror["w_um"]]
-    hand = gm_per_a * math.sqrt(2) * a_p * 1e-3 / math.sqrt(area) * 100
-    assert budget["mirror_sigma_pct"] == pytest.approx(hand, rel=1e-3)
-    assert 0.10 <= budget["mirror_sigma_pct"] <= 0.15
-    # weak inversion bounds gm/I by 1/(n V_T), 29.7 /V at n = 1.3 and 27 C; a stack 100 um long
-    # at 1.35 uA sits near strong inversion, 2 / Vov with Vov under 1 V
-    assert 2.0 < gm_per_a < 29.7
+    assert budget["vos_pair_mv"] == pytest.approx(pair, rel=1e-3)
+    terms = [budget[f"vos_{name}_mv"] for name in ("pair", "sinks", "top", "bleeders")]
+    assert budget["vos_sigma_mv"] == pytest.approx(math.sqrt(sum(v * v for v in terms)),
+                                                   rel=1e-6)
+
+    gm_r = budget["mirror_gm_r"]
+    area = legs["w_um"] * legs["l_um"] * legs["n_series"]
+    device = math.sqrt(2) * budget["mirror_gm_per_a"] / (1 + gm_r) * a_p * 1e-3 \
+        / math.sqrt(area) * 100
+    units = legs["r_series"] * legs["r_strings"]
+    resistor = math.sqrt(2) * card.xhigh_po_mismatch_pct_um() / math.sqrt(1.41 * legs["r_l_um"]) \
+        / math.sqrt(units) * gm_r / (1 + gm_r)
+    assert budget["mirror_device_pct"] == pytest.approx(device, rel=1e-3)
+    assert budget["mirror_resistor_pct"] == pytest.approx(resistor, rel=1e-3)
+    assert budget["mirror_sigma_pct"] == pytest.approx(math.hypot(device, resistor), rel=1e-3)
+    assert budget["mirror_sigma_pct"] <= mirror.MIRROR_TARGET_PCT
+    # R strings of r_series units, r_strings in parallel, keep 8 units of resistance
+    assert legs["r_series"] / legs["r_strings"] == mirror.R_UNITS
+    # weak inversion bounds gm/I by 1/(n V_T), 29.7 /V at n = 1.3 and 27 C
+    assert 2.0 < budget["mirror_gm_per_a"] < 29.7
+
+
+def test_mirror_matching_by_hand():
+    """gm/I 6 /V, gm R 2, 1,600 um2 of gate at 12 mV um, 32 units of 1.41 x 80 um at 4.64 % um:
+    device sqrt(2) x 6 / 3 x 0.3 mV = 0.0849 %, resistor sqrt(2) x 0.4369 % / sqrt(32) x 2 / 3
+    = 0.0728 %."""
+    assert mirror.R_L_UM == 80.0
+    device, resistor = mirror.matching(6.0, 2.0, 1600.0, 32, 12.0, 4.64)
+    assert device == pytest.approx(0.08485, rel=1e-3)
+    assert resistor == pytest.approx(0.07282, rel=1e-3)
+
+
+@pytest.mark.parametrize("sink, tail, slew", [(1.3e-6, 2.0e-6, 0.13), (2.0e-6, 1.3e-6, 0.13),
+                                              (2.0e-6, 2.0e-6, 0.2)])
+def test_slew_takes_the_lesser_current_either_order(sink, tail, slew):
+    """pgate slews on the lesser of the sinks' and the tail's current: 1.3 uA into 10 pF."""
+    assert loop.slew_v_per_us(sink, tail, 10e-12) == pytest.approx(slew, rel=1e-9)
+
+
+@pytest.mark.parametrize("slew, missed", [(loop.SLEW_MIN_V_PER_US, False),
+                                          (loop.SLEW_MIN_V_PER_US * 0.999, True)])
+def test_slew_limit(slew, missed):
+    d = design({"tt": 9.7})
+    d.loop.slew_v_per_us = slew
+    assert bool(check_limits(d)) == missed
+
+
+def test_single_pole_loop_by_hand():
+    """No input capacitance and no other pole: |T| = gm_p gm_leg R1 / (2 pi f C), unity at
+    10 uS x 2 uS x 40 kOhm / (2 pi x 10 pF) = 12.73 kHz, 90 degrees of margin."""
+    ugf, pm = loop.crossing(lambda f: loop.loop_gain(f, 10e-6, 2e-6, 40e3, 20e3, 10e-12, 0.0,
+                                                      {}))
+    assert ugf == pytest.approx(10e-6 * 2e-6 * 40e3 / (2 * math.pi * 10e-12), rel=1e-6)
+    assert pm == pytest.approx(90.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("pole_hz, margin", [(12.732e3, 51.83), (25.465e3, 65.53)])
+def test_second_pole_by_hand(pole_hz, margin):
+    """A second pole p at the single-pole crossing f1 (12.73 kHz): |T| = f1 / (f sqrt(1 +
+    (f/p)^2)) is 1 at f = 0.786 f1, so the margin is 90 - atan(0.786) = 51.83 degrees; with p at
+    2 f1 the crossing is 0.910 f1 and the margin 90 - atan(0.455) = 65.53 degrees."""
+    ugf, pm = loop.crossing(lambda f: loop.loop_gain(f, 10e-6, 2e-6, 40e3, 20e3, 10e-12, 0.0,
+                                                      {"p": pole_hz}))
+    f1 = 10e-6 * 2e-6 * 40e3 / (2 * math.pi * 10e-12)
+    x = ugf / pole_hz
+    assert f1 / (ugf * math.sqrt(1 + x * x)) == pytest.approx(1.0, rel=1e-6)
+    assert pm == pytest.approx(90 - math.degrees(math.atan(x)), abs=1e-6)
+    assert pm == pytest.approx(margin, abs=0.1)
+
+
+def test_a_loop_that_never_crosses_fails():
+    with pytest.raises(SizerError, match="does not cross"):
+        loop.crossing(lambda f: 0.5 / (1 + 1j * f / 1e3))
 
 
 # ---- the trimmed-TC prediction against a 40-draw run of the PNP array alone --------------------
@@ -247,8 +332,8 @@ def test_trimmed_tc_against_a_40_draw_pnp_run(root, tmp_path, fit, predicted):
 
     pnp = card.pnp(fit.device)
     core = model.Core(fit, 8, s.m1, s.n_r1)
-    trim_now = sizer.Trim(s.n_r2x_low, s.n_shunt, 0, 0, 0, 0, 0)
-    modelled = np.concatenate([sizer.trimmed_tc(
+    trim_now = trim.Trim(s.n_r2x_low, s.n_shunt, 0, 0, 0, 0, 0)
+    modelled = np.concatenate([trim.trimmed_tc(
         core, s.n_r1, trim_now, target, s.m1, pnp["mm_is_sigma"], pnp["xti"], pnp["nf"],
         vos_mv=0.0, mirror_pct=0.0, quantise=False, seed=SEED + r) for r in range(25)])
     print(f"trimmed TC, 40 draws in ngspice: mean {simulated.mean():.2f}, sigma"
@@ -264,26 +349,29 @@ def test_trimmed_tc_against_a_40_draw_pnp_run(root, tmp_path, fit, predicted):
 # ---- the mirror's M3 and M4 against M2, on midvbe_mirror's own schematic ----------------------
 
 def test_mirror_ratio_against_the_mirror_cell(root, tmp_path, fit, predicted):
-    """The sizer reads M3 and M4 against M2 from a run of one stack with the drains where the
+    """The sizer reads M3 and M4 against M2 from a run of one leg with the drains where the
     model puts them; here the rendered midvbe_mirror carries the same drains at 27 C, with
-    pgate held by M0 at 1.3 times the branch current (a second simulation)."""
+    pgate set by a behavioural source so that M2 carries the branch current (a second
+    simulation)."""
     s = load(root / "design/sizing.toml")
-    core = sizer.core_of(fit, s.m1, s.n_r1)
+    core_ = core.core_of(fit, s.m1, s.n_r1)
     vt = 8.617333262e-5 * 300.15
-    va = float(core._at("vbe_plain", 0, 27.0)) - fit.eta * vt * math.log(s.m1)
-    k_top = sizer.r2x_units(s.n_r2x_low, s.n_shunt, 32) / s.n_r1
-    vtop = float(core.functions(k_top)[0](27.0))
-    vr = float(core.functions(s.n_r2 / s.n_r1, "ptat")[0](27.0))
+    va = float(core_._at("vbe_plain", 0, 27.0)) - fit.eta * vt * math.log(s.m1)
+    k_top = trim.r2x_units(s.n_r2x_low, s.n_shunt, 32) / s.n_r1
+    vtop = float(core_.functions(k_top)[0](27.0))
+    vr = float(core_.functions(s.n_r2 / s.n_r1, "ptat")[0](27.0))
     xschem_netlist(root / "xschem/midvbe_mirror.sch", tmp_path / "net", tmp_path / "home")
     deck = "\n".join([
         "* midvbe_mirror's legs at the core's drain voltages",
         f".lib {LIB} tt",
         f".include {tmp_path / 'net/midvbe_mirror.spice'}",
-        "xdut vdd pgate d1 d2 d3 d4 dt tailg vdd midvbe_mirror",
+        "xdut vdd pgate d1 d2 d3 d4 vdd midvbe_mirror",
         "vvdd vdd 0 3.3",
-        f"ipg pgate 0 dc {s.i_ua * 1e-6 * sizer.MASTER_RATIO:.9g}",
+        # pgate falls as M2's current (into its ammeter v2) falls short of the branch current
+        f"bpg pgate 0 v = 1.5 + 1e9 * (i(v2) - {s.i_ua * 1e-6:.9g})",
         f"v1 d1 0 dc {va:.9g}", f"v2 d2 0 dc {va:.9g}", f"v3 d3 0 dc {vr:.9g}",
-        f"v4 d4 0 dc {vtop:.9g}", "vt dt 0 dc 1.5",
+        f"v4 d4 0 dc {vtop:.9g}",
+        ".nodeset v(pgate)=1.7",
         ".options reltol=1e-6", ".control", "set num_threads=1", "op",
         "let m3_pct = (i(v3) / i(v2) - 1) * 100", "let m4_pct = (i(v4) / i(v2) - 1) * 100",
         "let m2_ua = i(v2) * 1e6", "print m3_pct m4_pct m2_ua", ".endc", ".end"])
@@ -292,7 +380,7 @@ def test_mirror_ratio_against_the_mirror_cell(root, tmp_path, fit, predicted):
     print(f"midvbe_mirror at 27 C: M3 {m3:+.4f} %, M4 {m4:+.4f} %, M2"
           f" {figures(out, 'm2_ua')[0]:.4f} uA; sizer {predicted['predicted']['mirror_m3_pct']:+.4f}"
           f" %, {predicted['predicted']['mirror_m4_pct']:+.4f} %")
-    assert figures(out, "m2_ua")[0] == pytest.approx(s.i_ua, rel=0.05)
+    assert figures(out, "m2_ua")[0] == pytest.approx(s.i_ua, rel=0.01)
     assert m3 == pytest.approx(predicted["predicted"]["mirror_m3_pct"], rel=0.10)
     assert m4 == pytest.approx(predicted["predicted"]["mirror_m4_pct"], rel=0.10)
     assert m4 < m3 < 0
@@ -306,26 +394,26 @@ def test_leg_ratio_limit_either_side(ratio, fails):
     i_m2 = np.array([1e-6, 1.3e-6, 1.6e-6])
     i_leg = i_m2 * np.array([1.0, ratio, 1.0])
     if fails:
-        with pytest.raises(sizer.SizerError, match="M3 over M2"):
-            sizer.leg_ratio(i_leg, i_m2, "3")
+        with pytest.raises(SizerError, match="M3 over M2"):
+            mirror.leg_ratio(i_leg, i_m2, "3")
     else:
-        assert sizer.leg_ratio(i_leg, i_m2, "3")[1] == pytest.approx(ratio)
+        assert mirror.leg_ratio(i_leg, i_m2, "3")[1] == pytest.approx(ratio)
 
 
 @pytest.mark.parametrize("kind, v_gate, v_more", [("p", 1.900, 1.899), ("n", 1.000, 1.001)])
 def test_gm_over_i_by_hand(kind, v_gate, v_more):
     """1 mV for 1 % more current: gm/I = 0.01 / 1.005 / 1 mV = 9.95 /V."""
-    assert sizer.gm_over_i(v_gate, v_more, kind, "x") == pytest.approx(9.950249, rel=1e-6)
+    assert mirror.gm_over_i(v_gate, v_more, kind, "x") == pytest.approx(9.950249, rel=1e-6)
 
 
 @pytest.mark.parametrize("kind, v_gate, v_more", [("p", 1.899, 1.900), ("n", 1.001, 1.000),
                                                    ("p", 1.9, 1.9), ("n", 1.0, float("nan"))])
 def test_gm_over_i_gate_the_wrong_way_fails(kind, v_gate, v_more):
-    with pytest.raises(sizer.SizerError, match="did not move"):
-        sizer.gm_over_i(v_gate, v_more, kind, "x")
+    with pytest.raises(SizerError, match="did not move"):
+        mirror.gm_over_i(v_gate, v_more, kind, "x")
 
 
 @pytest.mark.parametrize("slope, edge", [(1e-6, 125.0), (-1e-6, -40.0)])
 def test_zero_outside_the_range_takes_the_nearer_end(slope, edge):
     """A curve that rises over the whole range peaks past 125 C; one that falls, before -40 C."""
-    assert sizer._zero_or_edge(lambda t: slope + 0 * np.asarray(t)) == edge
+    assert core._zero_or_edge(lambda t: slope + 0 * np.asarray(t)) == edge

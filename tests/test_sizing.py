@@ -22,19 +22,50 @@ n_r2x_low = 19
 n_tap = 32
 n_shunt = 2
 [mirror]
-w_um = 50.0
-l_um = 20.0
-n_series = 5
-master_w_um = 25.0
-tail_w_um = 27.85
+w_um = 30.0
+l_um = 10.0
+n_series = 3
+r_l_um = 15.0
+r_series = 12
+r_strings = 3
 [amp]
 pair_w_um = 100.0
 pair_l_um = 20.0
-pair_n = 9
-load_w_um = 24.0
-load_l_um = 20.0
-load_series = 8
-stage2_w_um = 43.08
+pair_n = 4
+sink_w_um = 40.0
+sink_l_um = 10.0
+sink_series = 4
+sink_diode_w_um = 10.0
+sink_replica_w_um = 2.0
+casc_w_um = 10.0
+casc_l_um = 1.0
+casc_diode_w_um = 2.0
+casc_diode_l_um = 10.0
+casc_diode_series = 3
+top_w_um = 8.0
+top_l_um = 10.0
+top_series = 3
+clamp_w_um = 30.0
+clamp_l_um = 10.0
+bleed_w_um = 1.0
+bleed_l_um = 10.0
+bleed_series = 3
+[amp_bias]
+n_w_um = 10.0
+n_l_um = 2.0
+n_ratio = 4
+rb_units = 9
+rb_l_um = 5.0
+p_w_um = 2.0
+p_l_um = 10.0
+start_w_um = 40.0
+tail_units = 4.0
+sink_units = 1.0
+clamp_units = 3.0
+replica_units = 0.25
+casc_units = 0.5
+tail_replica_units = 0.25
+bleed_units = 0.25
 """
 
 
@@ -79,6 +110,10 @@ def test_good_case_reads(tmp_path):
     (GOOD.replace("m1 = 4", "m1 = 6"), "[pnp] m1: 6 units of Q1"),
     (GOOD + "[extra]\nx = 1\n", "unknown section [extra]"),
     (GOOD.replace("n_r1 = 2", "n_r1 = = 2"), "not TOML"),
+    (GOOD.replace("bleed_series = 3\n", ""), "[amp] bleed_series: missing"),
+    (GOOD.replace("r_strings = 3", "r_strings = 0"), "[mirror] r_strings: 0 outside 1 .. 32"),
+    (GOOD.replace("tail_units = 4.0", "tail_units = 'five'"), "[amp_bias] tail_units: 'five' is not a number"),
+    (GOOD.replace("[amp_bias]", "[amp_bias]\nmaster_w_um = 25.0"), "[amp_bias] unknown key master_w_um"),
 ])
 def test_bad_sizing_fails_and_writes_nothing(tmp_path, project_copy, capsys, text, says):
     path = tmp_path / "missing.toml" if text is None else sizing(tmp_path, text)

@@ -150,9 +150,13 @@ def test_startup_deck_prints_its_op_of_case_c(tmp_path):
 REFERENCE = 1.2
 
 
-def case_lines(t99=(5.0, 12.0, 31.0), tail=(2.0, 7.0, 4.0), vref=(REFERENCE,) * 3) -> str:
-    return "".join(f"{name} {t:.6g} {s:.6g} {v:.6g}\n"
-                   for name, t, s, v in zip(startup.CASES, t99, tail, vref))
+SPAN = 500.0
+
+
+def case_lines(t99=(5.0, 12.0, 31.0), tail=(2.0, 7.0, 4.0), vref=(REFERENCE,) * 3,
+               span=(SPAN,) * 3) -> str:
+    return "".join(f"{name} {t:.6g} {s:.6g} {v:.6g} {p:.6g}\n"
+                   for name, t, s, v, p in zip(startup.CASES, t99, tail, vref, span))
 
 
 def write_cases(tmp_path, text):
@@ -176,11 +180,10 @@ def test_startup_takes_the_largest_in_every_order(tmp_path, order):
 def test_startup_window_edges(tmp_path, off_pct, starts):
     vref = (REFERENCE, REFERENCE * (1 + off_pct / 100), REFERENCE)
     cases = startup.read_cases(write_cases(tmp_path, case_lines(vref=vref)))
-    if starts:
-        assert startup.figures(cases, REFERENCE)["t99_us"] == 31.0
-    else:
-        with pytest.raises(startup.BenchError, match="case b ends"):
-            startup.figures(cases, REFERENCE)
+    values = startup.figures(cases, REFERENCE)
+    assert values["t99_us"] == (31.0 if starts else SPAN)
+    assert values["t99_b_us"] == (12.0 if starts else SPAN)
+    assert values["dead_cases"] == (0 if starts else 1)
 
 
 def run_main(tmp_path, monkeypatch, capsys, text):
@@ -190,20 +193,26 @@ def run_main(tmp_path, monkeypatch, capsys, text):
 
 @pytest.mark.parametrize("dead", startup.CASES)
 @pytest.mark.parametrize("ends_at", [0.0, 1.15, 0.85])
-def test_startup_each_dead_case_prints_nothing(tmp_path, monkeypatch, capsys, dead, ends_at):
+def test_startup_each_dead_case_reads_its_span(tmp_path, monkeypatch, capsys, dead, ends_at):
+    """A case that ends outside 10 % of the reference never settled: its t99 is its span, past
+    the row's 50 us, even where its own t99 reads 0 (a core that sits at 0 V from the start)."""
     reference = startup.reference_v()
     vref = [reference * (ends_at if name == dead else 1.0) for name in startup.CASES]
-    code, said = run_main(tmp_path, monkeypatch, capsys, case_lines(vref=vref))
-    assert code != 0 and said.out == ""
-    assert f"case {dead} ends" in said.err
+    t99 = [0.0 if name == dead else 5.0 for name in startup.CASES]
+    span = [SPAN - 10.0 if name == dead else SPAN for name in startup.CASES]
+    code, said = run_main(tmp_path, monkeypatch, capsys, case_lines(t99=t99, vref=vref, span=span))
+    assert code == 0
+    got = figures_of(said.out)
+    assert got["t99_us"] == SPAN - 10.0 and got[f"t99_{dead}_us"] == SPAN - 10.0
+    assert got["dead_cases"] == 1
 
 
 def test_startup_prints_every_figure(tmp_path, monkeypatch, capsys):
     reference = startup.reference_v()
     code, said = run_main(tmp_path, monkeypatch, capsys, case_lines(vref=(reference,) * 3))
     assert code == 0
-    assert figures_of(said.out) == {"t99_us": 31.0, "tail95_us": 7.0, "t99_a_us": 5.0,
-                                    "t99_b_us": 12.0, "t99_c_us": 31.0}
+    assert figures_of(said.out) == {"t99_us": 31.0, "tail95_us": 7.0, "dead_cases": 0.0,
+                                    "t99_a_us": 5.0, "t99_b_us": 12.0, "t99_c_us": 31.0}
 
 
 @pytest.mark.parametrize("edit, says", [
@@ -212,8 +221,9 @@ def test_startup_prints_every_figure(tmp_path, monkeypatch, capsys):
     (lambda text: "", "no case a, b, c"),
     (lambda text: text + text.splitlines(True)[1], "case b again"),
     (lambda text: text.replace("b ", "d ", 1), "no case d"),
-    (lambda text: text.replace("12 ", "12 3 ", 1), "has 5 fields"),
-    (lambda text: text.replace(" 7 ", " ", 1), "has 3 fields"),
+    (lambda text: text.replace("12 ", "12 3 ", 1), "has 6 fields"),
+    (lambda text: text.replace(" 7 ", " ", 1), "has 4 fields"),
+    (lambda text: text.replace(" 500\n", " 0\n", 1), "span_us is not positive"),
     (lambda text: text.replace("31 ", "3x1 ", 1), "t99_us is not a number"),
     (lambda text: text.replace("31 ", "nan ", 1), "t99_us is nan"),
     (lambda text: text.replace(" 4 ", " inf ", 1), "tail95_us is inf"),
@@ -253,7 +263,7 @@ def test_startup_missing_reference_fails(tmp_path):
 
 
 def test_startup_reference_is_the_trim_target():
-    assert startup.reference_v() == pytest.approx(1.236070, abs=1e-6)
+    assert startup.reference_v() == pytest.approx(1.236556, abs=1e-6)
 
 
 # ---- loop.py ----------------------------------------------------------------------------------

@@ -18,14 +18,45 @@ n_shunt = 4
 [mirror]
 w_um = 30.0
 l_um = 10.0
-n_series = 4
-master_w_um = 25.0
-tail_w_um = 27.85
+n_series = 3
+r_l_um = 15.0
+r_series = 12
+r_strings = 3
 [amp]
 pair_w_um = 100.0
 pair_l_um = 20.0
 pair_n = 4
-load_w_um = 24.0
-load_l_um = 20.0
-load_series = 8
-stage2_w_um = 43.08
+sink_w_um = 40.0
+sink_l_um = 10.0
+sink_series = 4
+sink_diode_w_um = 10.0
+sink_replica_w_um = 2.0
+casc_w_um = 10.0
+casc_l_um = 1.0
+casc_diode_w_um = 2.0
+casc_diode_l_um = 10.0
+casc_diode_series = 3
+top_w_um = 8.0
+top_l_um = 10.0
+top_series = 3
+clamp_w_um = 30.0
+clamp_l_um = 10.0
+bleed_w_um = 1.0
+bleed_l_um = 10.0
+bleed_series = 3
+[amp_bias]
+n_w_um = 10.0
+n_l_um = 2.0
+n_ratio = 4
+rb_units = 9
+rb_l_um = 5.0
+p_w_um = 2.0
+p_l_um = 10.0
+start_w_um = 40.0
+tail_units = 4.0
+sink_units = 1.0
+clamp_units = 3.0
+replica_units = 0.25
+casc_units = 0.5
+tail_replica_units = 0.25
+bleed_units = 0.25

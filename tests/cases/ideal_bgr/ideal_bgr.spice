@@ -21,16 +21,38 @@ bvr   VR_PTAT VSS v = v(on) * {vref_level}
 bva   va VSS v = 0.63
 bvb   vb VSS v = 0.63 - {va_vb_slope} * (v(VDD, VSS) - {va_vb_at})
 rpg   pgate VSS 1meg
-rtg   tailg VSS 1meg
 rtop  vtop VSS 1meg
 re4   e4 VSS 1meg
 xamp  VSS ideal_amp
+xmir  VSS ideal_mirror
 
 * supply current
 bidd VDD VSS i = v(on) > 0.5 ? {idd_on} : {idd_off}
 .ends
 
 .subckt ideal_amp VSS
-rx1 x1 VSS 1meg
-rv1 v1 VSS 1meg
+ry1 y1 VSS 1meg
+rnb nb VSS 1meg
+rnc nc VSS 1meg
+rf1 f1 VSS 1meg
+rf2 f2 VSS 1meg
+rpb pb VSS 1meg
+rna na VSS 1meg
+rrr rr VSS 1meg
+rsu su VSS 1meg
+rrt rt VSS 1meg
+rgt gt VSS 1meg
+rdx dx VSS 1meg
+rdr dr VSS 1meg
+rrb rb VSS 1meg
+rbl bl VSS 1meg
+.ends
+
+.subckt ideal_mirror VSS
+rsm1 sm1 VSS 1meg
+rsm2 sm2 VSS 1meg
+rsm3 sm3 VSS 1meg
+rsm4 sm4 VSS 1meg
+rsms0 sms0 VSS 1meg
+rsms1 sms1 VSS 1meg
 .ends

@@ -254,9 +254,14 @@ def amp_b2(p) -> Cell:
     # bleeders keep the top mirror on while the pair is off
     if p["bleeder"]:
         n, w, l = p["bleeder"]
-        c.mos("MNBL", "n", "bl", "bl", "VSS", "VSS", w, l)
-        c.mos("MBL1", "n", "y1", "bl", "VSS", "VSS", w, l)
-        c.mos("MBL2", "n", "OUT", "bl", "VSS", "VSS", w, l)
+        if n == 1:
+            c.mos("MNBL", "n", "bl", "bl", "VSS", "VSS", w, l)
+            c.mos("MBL1", "n", "y1", "bl", "VSS", "VSS", w, l)
+            c.mos("MBL2", "n", "OUT", "bl", "VSS", "VSS", w, l)
+        else:
+            c.stack("MNBL", "n", "bl", "bl", "VSS", "VSS", w, l, n)
+            c.stack("MBL1", "n", "y1", "bl", "VSS", "VSS", w, l, n)
+            c.stack("MBL2", "n", "OUT", "bl", "VSS", "VSS", w, l, n)
     # NB's clamp: MNX passes dx into NB while NB is under the replica MNBR's level
     n, w, l = p["sink_replica"]
     c.stack("MNBR", "n", "rb", "rb", "VSS", "VSS", w, l, n)
@@ -466,6 +471,9 @@ CANDIDATES = {
                 sink_replica=(12, 8.0, 20.0)), C_CELLS, B2_GUESS),
     "m4": (dict(C1, bleeder=None, top=(20, 14.8, 20.0)), C_CELLS, B2_GUESS),
     "m5": (dict(C1, bleeder=None, casc_diode=(6, 2.0, 20.0)), C_CELLS, B2_GUESS),
+    "d5": (dict(C1, degenerated=((2, 40.0, 20.0), (20.0, 32, 4))), C_CELLS, B2_GUESS),
+    "d6": (dict(C1, degenerated=((2, 40.0, 20.0), (20.0, 32, 4)),
+                bleeder=(2, 2.0, 20.0)), C_CELLS, B2_GUESS),
     "m6": (dict(C1, bleeder=None, sink=(12, 120.0, 20.0), sink_diode=(12, 40.0, 20.0),
                 sink_replica=(12, 8.0, 20.0), top=(20, 14.8, 20.0), casc=(1, 100.0, 4.0)),
            C_CELLS, B2_GUESS),
