@@ -26,9 +26,9 @@ reading (section 3) has one row below. A row is closed only when its test or run
    * - DR-2
      - with the start-up device removed VREF sits near 0 V and t99 reads 0: the row passes a dead core
      - high: a fault passes
-     - no t99 unless VREF ends within 10 % of vref_target; t99 = max(0, ...); all nodes start at 0 V
-     - fault no_startup caught at one corner or more; a deck with pgate tied to VDD prints no t99; t99 >= 0 at ff_hot_5v0
-     - rule built: benches/startup.py prints no t99 unless every case ends within 10 %, t99 = max(0, ...), cases a and b start from an op with every source at 0 V (tests/test_step4_benches.py, each case dead in turn); fault no_startup built, and its case a ends at 0.46 V at tt (no figure), but signoff cannot count the catch while startup misses without the fault (section 5, L-3): open
+     - no t99 of its own for a case whose VREF ends outside 10 % of vref_target: it reads the case's span; t99 = max(0, ...); all nodes start at 0 V
+     - fault no_startup caught at one corner or more; each case dead in turn reads its span (tests/test_step4_benches.py); t99 >= 0 at ff_hot_5v0
+     - closed on the schematic: startup.py reads a case that ends outside 10 % as its span (500 us), so a dead core fails the row (signoff counts a run without a figure as an error, which no fault can pass through); no_startup caught by spec:startup in the clean-clone .ci/run of 4e37ab0 (52.5 to 500 us over the five corners with the fault, 26.3 to 43.0 us without it)
    * - DR-3
      - start-up after power-down is never judged
      - high: a failing mode is not run
@@ -112,7 +112,7 @@ reading (section 3) has one row below. A row is closed only when its test or run
      - high: a binding row fails
      - three candidates compared on probe decks (report "The loop for a 50 us start-up"); candidate C's loop at the present current (c1) chosen
      - the startup bench at the five corners and the four crossings, t99 at or under 40 us as the target; fault no_startup caught
-     - study done: c1 starts in 26.5 to 43.6 us at tt, ss_cold_2v4 and fs_cold_5v0 on its probe, 36.7 us at ss_cold_5v0 with a step of 0.1 us (that report, section 2); open until the loop is in the design (step 4b)
+     - closed on the schematic: startup met at the five corners, 26.3 to 43.0 us (clean-clone .ci/run of 4e37ab0), and at the four crossings, 26.7 to 38.9 us (the report "The regulating loop on the schematic", section 7); the target of 40 us is missed at ss_cold_2v4 only (S4-4); no_startup caught
    * - DR-17
      - the trim step of 0.35 % leaves sf_hot_2v4 one code from its optimum, 28.69 ppm/C
      - medium: spends the TC margin
@@ -130,25 +130,25 @@ reading (section 3) has one row below. A row is closed only when its test or run
      - high: the startup row fails
      - the start-up current into the tail stays on until the first stage carries current
      - the tail's time to 95 % in cases a and b at ss_cold_2v4
-     - measured: a1 38.1 and 40.2 us; the chosen c1 23.3 and 24.8 us, because the NMOS follower of its tail clamp cannot reach the tail's 1.9 V from 2.4 V at -40 C (the report's section 5; S4-4): open for step 4b
+     - closed on the schematic: the chosen loop's tail comes from a bias cell of its own and its clamp, and no start-up current ends with the kick; the tail reaches 95 % in 22.9 and 24.5 us in cases a and b at ss_cold_2v4, and t99 reads 41.1 and 43.0 us there (clean-clone .ci/run of 4e37ab0)
    * - DR-20
      - raising the core's current 1.5 to 2 times puts the supply current at 18.6 to 24.8 uA at ff_hot_5v0, against 20 uA in the plan and 22 uA in the sizer
      - medium: a target missed, and two caps
      - one cap of 20 uA at every corner, every leg counted; C's factor bounded by it
      - a goal on iq_3v3 at 20 uA; the sizer's predicted iq at each corner beside the bench's
-     - measured on the probes: c2 (1.5 times) 20.61 uA at ff_hot_5v0 and 3.3 V, so C is taken at the present current, c1 16.41 uA; the goal and the sizer's cap wait for step 4b: open
+     - closed on the schematic: the sizer caps the supply current at 20 uA at every corner and counts every leg (midvbe/sizer/loop.py); [[goal]] on iq_3v3 at 20 uA met at 17.01 uA (ff_hot_5v0); the sizer predicts 8.26 to 17.22 uA against the bench's 8.30 to 17.01 uA at the five corners (clean-clone .ci/run of 4e37ab0)
    * - DR-21
      - mctc and mc as planned add some 24 minutes to CI on 2 cores
      - medium: CI overruns its budget
      - mctc sweeps the trimmed code only; mc judges one op at 2.4 V; start-up cases back to 200 us once t99 is 40 us or less
      - the CI time on 2 cores in each step's closing note
-     - open (steps 4b and 7)
+     - open (step 7); the startup cases stay at 500 us, because t99 reads 43.0 us at ss_cold_2v4, over 40 us
    * - DR-22
      - candidate A's cascode takes headroom from the input pair at ss_cold_2v4, or a lower load VGS raises the load's offset share
      - medium: offset or headroom budget missed
      - the pair's VSD and the cascode's VDS printed, with goals, for the chosen loop if A
      - two goals in signoff/bandgap.toml for the chosen loop, if A
-     - measured on a1: pair VSD 0.835 and 0.821 V, the cascode's VDS 0.807 and 0.816 V at ss_cold_2v4 and ss_cold_2v4_rlow, the load's share 0.055 mV; A is not chosen (the report's section 3): open until step 4b builds the choice
+     - closed on the schematic: the chosen loop (c1) has cascodes, so the two goals stand in signoff/bandgap.toml: the pair's VSD 1.674 V and the cascode's VDS 0.559 V at ss_cold_2v4 (clean-clone .ci/run of 4e37ab0); at the crossing ss_cold_2v4_rlow 1.666 and 0.504 V
    * - Case 1
      - a dead start-up case hidden by the other case's figure
      - high: a fault passes
@@ -357,9 +357,9 @@ OPEN. The work found the cases below.
    * - L-3
      - the start-up row is missed at every corner: t99 167 to 363 us against 50 us (154 to 199 us with the first 200 us cases, D-3). The loop crosses 0 dB near 5 kHz and TAILG's filter recovers slowly after the start-up lets go
      - high: a binding row fails
-     - none found: eight variants of the filter and the start-up (the report's section 4) gave none under 110 us; a second set of ten probes found the crossing tied to the load, whose offset budget keeps it slow, and the start-up's pull on TAILG moving the op-amp's offset while the filter recovers; the fastest probe (a single-device load, 0.34 mV of offset share against the 0.15 mV budget) settled case a in about 75 us
+     - none in step 4's topology; the loop study (step 4a) chose a folded-cascode loop with its own bias and degenerated mirror legs, which step 4b built
      - startup bench at the five corners and at the four crossings
-     - open; bandgap:spec:startup/schematic and bandgap:faults:no_startup in signoff/pending
+     - closed on the schematic by the loop of step 4b (DR-16): t99 26.3 to 43.0 us at the five corners (clean-clone .ci/run of 4e37ab0)
    * - L-4
      - a transient with ``uic``, or vtop floating in power-down, let ngspice accept a node inside R2' near -1e7 V and VREF at 5.95 V on a 5 V supply (startup case b at fs_cold_5v0); the kit's res_xhigh_po body turns its resistance negative past some 78 V a unit
      - high: a bench figure is garbage
@@ -377,19 +377,19 @@ OPEN. The work found the cases below.
      - medium: spends the TC budget, whose 90th percentile already reads 30.3 ppm/C
      - none yet: a larger pair or load adds to an area already over its row
      - row amp_vos (stretch) in every whole run
-     - open; midvbe:budget:amp_vos in signoff/pending
+     - open; the folded-cascode loop reads 0.197 mV over 40 samples at tt against the sizer's 0.178 mV (clean-clone .ci/run of 4e37ab0); midvbe:budget:amp_vos in signoff/pending
    * - L-7
      - the sizer's gate area of the block is 118,532 um2 against the area row's 50,000 um2 (stretch); the op-amp takes 88,211 um2, the second stage alone 35,891 um2
      - low: a stretch row
      - none yet: the area row is judged on the layout (step 8)
      - design/sizing.toml, budget gate_area_um2
-     - open; in midvbe:todo:cell:midvbe_bgr
+     - open; in midvbe:todo:cell:midvbe_bgr. The folded-cascode loop has 70,160 um2 of gate in the mirror, op-amp and start-up, and 21,850 um2 of resistor body (`make size` of commit 4e37ab0)
    * - L-8
      - the sizer's supply current leaves out the start-up pull-up, 0.22 uA at tt and more at 5 V
      - low: the prediction reads 1.4 % under the bench at ff_hot_5v0
-     - none: the iq bench measures it, and DR-11's 10 % holds
+     - the sizer reads every branch from an ngspice run of the bias cell's legs at each corner, with the pull-ups and NB's clamp
      - tests/test_loop_figures.py (branch sum against the supply current at tt)
-     - open
+     - closed: the sizer counts both start-ups' pull-ups and NB's clamp leg; tests/test_loop_figures.py reads the bench 0.4 % under the sizer at tt (clean-clone .ci/run of 4e37ab0)
 
 6. The trim (step 5)
 --------------------
@@ -514,37 +514,104 @@ tests/cases/loop_study/measure.sh on commit cbafbdc, 2026-12-26. The work found 
    * - S4-1
      - with the startup bench's largest step of 0.5 us, ngspice can settle the R2' string in a state that is not physical while VDD ramps with PD high: at ss_cold_5v0 with candidate b1, vtop 6.27 V and TAP0 8.23 V on a 5 V supply, VREF 5.93 V at the end, so case b reads as not started. It struck every candidate at one corner or more; step 4's mend (L-4) does not cover it
      - high: a row fails on a simulator state, and a fault's catch could rest on one
-     - none yet: a largest step of 0.2 us cleared it in every case but c1 at ss_cold_5v0, which needed 0.1 us; step 4b sets the step, or a guard that refuses a node above VDD
+     - the startup deck's largest step is 0.2 us
      - the study's startup runs with 0.5, 0.2 and 0.1 us (the report, sections 2 and 6)
-     - open
+     - closed: the startup bench steps at 0.2 us at most; every case of the five corners and the four crossings ends within 1 % of its settled VREF (clean-clone .ci/run of 4e37ab0; crossings run of 4e37ab0)
    * - S4-2
      - the op of several probe runs prints "out of range for ^" from the kit's res_xhigh_po body expression before gmin stepping recovers it, and signoff voids such a run (a1 loop at ss_cold_2v4, b2 at ss_cold_5v0, c1 at fs_cold_5v0)
      - medium: a row without a figure
-     - none yet: step 4b's starting guess must name the new loop's inner nets
+     - benches/bgr_nodeset.inc names the new loop's inner nets with their levels against supply and temperature, and the mirror legs' sources
      - the study's loop runs; the figures read from those runs' loop.txt are marked (e) in the report
-     - open
+     - closed: no run of the clean-clone .ci/run of 4e37ab0 printed an ngspice error; every op of the target and tc sweeps now converges without gmin stepping
    * - S4-3
      - c1's bleeders on the top mirror's two sides add offset: 0.238 mV over 40 samples at tt against 0.162 mV without them (m1, another set of draws); the formula gives 0.161 and 0.160 mV, since it leaves them out
      - medium: the offset budget of 0.15 mV is missed
-     - step 4b drops the bleeders or keeps them off the signal path, and sizes the sinks, the top mirror and NB's clamp together (m6: 0.133 mV)
+     - bleeders kept, because without them t99 rose to 47.5 us at ss_cold_2v4 and 53.9 us at the crossing ff_hot_2v4 (probe m1); four times their area
      - the offset probes m1 to m6 (the report, section 2)
-     - open
+     - open: the bleeders are two 2/20 devices in series (0.051 mV by formula); amp_vos reads 0.197 mV over 40 samples (clean-clone .ci/run of 4e37ab0); midvbe:budget:amp_vos
    * - S4-4
      - the NMOS follower of c1's tail clamp cannot reach the tail's 1.9 V from a 2.4 V supply at -40 C, so the tail reaches 95 % only after 23 to 25 us and t99 reads 41.9 and 43.6 us at ss_cold_2v4, over the 40 us target
      - medium: a design target missed at one corner
      - none yet: a clamp that pulls the tail up through a PMOS, for step 4b
      - startup bench at ss_cold_2v4 on c1
-     - open
+     - open: t99 43.0 us at ss_cold_2v4 (clean-clone .ci/run of 4e37ab0), inside the row's 50 us; the tail reaches 95 % after 24.5 us
    * - S4-5
      - c1's degenerated mirror lowers pgate to 0.619 V at sf_hot_2v4, which leaves the output cascode MC2 0.185 V of VDS
      - medium: the loop's gain falls at hot and 2.4 V (48.4 dB)
      - none yet: less drop in the degeneration or wider mirror devices, for step 4b
      - loop bench at sf_hot_2v4 on c1, with its op; at the crossing ff_hot_2v4 pgate reads 0.746 V and MC2 0.315 V
-     - open
+     - open: the probe of the design at sf_hot_2v4 reads 0.19 V of VDS on MC2 (`signoff sim` on the working tree before commit 4e37ab0); 0.326 V at the crossing ff_hot_2v4 (crossings run of 4e37ab0)
    * - S4-6
      - benches/bgr_nodeset.inc names inner nets of step 4's op-amp, and ngspice takes a .nodeset with expression values on a net that does not exist as a syntax error, so the benches cannot run another op-amp as they stand
      - low: step 4b changes the nets
-     - the study's run.sh puts each candidate's own guess in place of the file; step 4b rewrites it for the chosen loop
+     - the starting guess rewritten for the chosen loop; the stand-in blocks of the bench tests carry the same nets
      - every study run
-     - open
+     - closed: benches/bgr_nodeset.inc and benches/loop.spice name the chosen loop's nets; every bench ran in the clean-clone .ci/run of 4e37ab0
 
+
+9. The chosen loop in the design (step 4b)
+------------------------------------------
+
+The loop that the study chose (c1) was put into the sizer and the templates, and run under the
+project's benches: ``.ci/run`` on a clean clone of commit 4e37ab0, 2026-12-26, and runs of
+``signoff sim`` on the working tree before that commit, which the report "The regulating loop on
+the schematic", section 7, names. The work found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 24 12 22 24 18
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - B-1
+     - the study took res_xhigh_po's body mismatch as 3.47 % um; the card's sw_mm_sky130_fd_pr__res_xhigh_po is 4.64 % um, which 200 ngspice draws of one 1.41/20 unit confirm (0.858 % against 0.874 %), so c1's leg reads about 0.17 % against the budget's 0.12 %
+     - medium: the mirror's budget missed
+     - the sizer reads the coefficient from the card (midvbe/card.py) and sizes the legs' strings: four strings of eight 80 um units a leg, 0.118 %
+     - tests/test_sizer.py, the budgets by hand and test_mirror_matching_by_hand
+     - closed on the schematic; the mismatch run of the mirror waits for step 7
+   * - B-2
+     - with 128 units of 20 um a leg, every op of the block needed gmin stepping, which passed a singular matrix, and the trim target's run stopped on it
+     - high: a bench voids its run
+     - units of 80 um, 32 a leg; the starting guess names the legs' sources and the clamps' nets with their levels against supply and temperature
+     - make target and every op of the tc bench without gmin stepping (clean-clone .ci/run of 4e37ab0)
+     - closed
+   * - B-3
+     - legs on PB narrower than the unit carry more than their share: MR (0.8/20) 33 % over, MRT (0.6/20) 37 %, so the sizer's supply current read 7 % under the bench
+     - low: a prediction off by more than its test allows
+     - the sizer runs every leg at its own width and drain voltage, and NB's clamp with its replica
+     - tests/test_loop_figures.py, each branch within 5 % and the total within 3 % at tt
+     - closed
+   * - B-4
+     - the spare legs MS0 and MS1, drains on VDD, sit in triode with their whole gate on pgate: 8.5 pF of pgate's 12.2 pF, where the four working legs add 3.4 pF, their sources following pgate
+     - low: the hand calculation of the crossing read 1.7 times too high before it counted them
+     - the sizer measures both kinds of leg's gate by AC; the spares stay on pgate as the study ran them
+     - tests/test_loop_figures.py, test_loop_against_the_sizers_poles
+     - closed; taking the spares off pgate would double the crossing and is left for a later study
+   * - B-5
+     - NB's clamp stays a little on: at 2.4 V and -40 C its replica leg MR had 0.13 V of VSD, so the clamp's current into NB followed VDD and PSRR read 37.70 dB at ss_cold_2v4 (limit 45)
+     - high: a binding row fails
+     - MNX and MNXR 16/0.5 in place of 4/2, which lowers their gate dr and leaves MR in saturation; a replica four times wider cut the leak but slowed the start-up to 132.6 us
+     - psrr bench: 49.36 dB at ss_cold_2v4, 45.87 dB at the crossing ss_cold_2v4_rlow
+     - closed on the schematic; less than 1 dB to spare at the crossing
+   * - B-6
+     - a case that does not start prints no t99, and signoff counts a run without a figure as an error, so fault no_startup, whose restart dies at four corners of five, was not counted as caught
+     - high: a fault passes
+     - startup.py reads such a case as its span (500 us), past the row's limit (DR-2)
+     - tests/test_step4_benches.py, each case dead in turn; fault no_startup in the clean-clone .ci/run of 4e37ab0: t99 500 us at tt, 52.5 to 500 us over the five corners
+     - closed
+   * - B-7
+     - the powerup bench at ff_hot_5v0 did not end in 30 minutes: with the trapezoidal rule the clock's breakpoints held the step near its least through the VDD ramp
+     - high: a bench voids its run
+     - Gear integration in benches/powerup.spice
+     - powerup_ready at the five corners, 0.0012 % at most (clean-clone .ci/run of 4e37ab0)
+     - closed
+   * - B-8
+     - faults ratio_plus_10pct and ratio_plus_10pct_untrimmed patch midvbe/render.py, whose lines moved with the new templates, so their patches no longer applied and signoff counted both as errors
+     - high: a fault is not run
+     - both patches made again against render.py; a test applies every patch in tests/faults to a copy of the project
+     - tests/test_netlists.py, test_every_fault_patch_applies
+     - closed

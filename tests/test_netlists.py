@@ -2,6 +2,7 @@
 # test_netlists.py: the schematics' netlists hold the sizing's units
 # ----------------------------------------------------------------------------------------------
 import re
+import shutil
 import subprocess
 from collections import Counter, defaultdict
 
@@ -10,7 +11,7 @@ import pytest
 from midvbe import cells, render
 from midvbe.sizing import SizingError, load
 
-from conftest import xschem_netlist
+from conftest import ROOT, xschem_netlist
 
 LINE = re.compile(r"^(X\S+)\s+(.*?)\s+(sky130_fd_pr__\S+)\s*(.*)$")
 
@@ -346,3 +347,18 @@ def test_no_startup_fault_takes_out_mkick(root, project_copy, tmp_path):
     expected = units_of(start_spec(load(root / "design/sizing.toml")))
     del expected["MKICK"]
     assert Counter(group(name) for name, *_ in devices(netlist)) == expected
+
+
+@pytest.mark.parametrize("fault", sorted(p.name for p in (ROOT / "tests/faults").glob("*.patch")))
+def test_every_fault_patch_applies(root, tmp_path, fault):
+    """signoff applies each planted bug to a copy of the project; one that no longer applies
+    leaves its fault an error, never a catch."""
+    files = subprocess.run(["git", "ls-files"], cwd=root, capture_output=True, text=True,
+                           check=True).stdout.split()
+    for name in files:
+        if (root / name).is_file():
+            (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy(root / name, tmp_path / name)
+    run = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(root / "tests/faults" / fault)],
+                         cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr

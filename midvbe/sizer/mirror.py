@@ -108,7 +108,7 @@ def gate_deck(gates: dict[float, float]) -> str:
 
 def at_frequency(freqs, values, freq_hz):
     """A complex response at freq_hz, interpolated on log frequency."""
-    x = np.log(np.asarray(freqs, dtype=float))
+    x = np.log(np.real(np.asarray(freqs)))
     values = np.asarray(values, dtype=complex)
     at = math.log(freq_hz)
     return complex(np.interp(at, x, values.real), np.interp(at, x, values.imag))

@@ -134,46 +134,48 @@ predicted worst of 40 trimmed TCs stays at or under 30 ppm/C in 90 % of sets of 
 else the one nearest to it. `python -m midvbe size --i-ua X --out DIR` sizes around a given
 branch current and writes only into DIR.
 
-The figures below are those of `make size` on 2026-12-25 (design/sizing.toml names the run), and
-of the sizer bench (benches/sizer.spice, midvbe_bgr's schematic at code 16, tt, 3.3 V) in
-`signoff run signoff/bandgap.toml` on the tree of commit d749cbd, whose sizing and schematics are
-those committed with this text. In the same run, fault ratio_plus_10pct_untrimmed (R2 and R2'
-drawn 10 % long in the netlist) was caught by sizer_vref_bgr at +53.5 mV.
+The figures below are those of `make size` of commit 4e37ab0 (design/sizing.toml names the run),
+and of the sizer bench (benches/sizer.spice, midvbe_bgr's schematic at code 16, tt, 3.3 V) in the
+`.ci/run` of a clean clone of that commit. The run of commit d749cbd caught fault
+ratio_plus_10pct_untrimmed (R2 and R2' drawn 10 % long in the netlist) by sizer_vref_bgr at
++53.5 mV.
 
 | figure | predicted | simulated | simulated minus predicted (limit) |
 |---|---|---|---|
 | I at 27 C | 1.3481 uA | | |
 | m1, R1, R2, R2' | 8; 3, 30 and 26 + 32 parallel 10 units | | |
-| K of VR_PTAT, of VREF at code 16 | 10.0000, 9.9365 (10.0126 for zero TC at 27 C) | | |
-| M3, M4 against M2 at 27 C | -0.287 %, -0.319 % | | |
-| T0 of VR_PTAT | 25.57 C | 25.87 C | +0.30 C (+-10) |
-| VR_PTAT at 27 C | 1.23119 V | 1.23103 V | -0.16 mV (+-5) |
-| T0 of VREF at code 16 | 15.63 C | 15.88 C | +0.24 C (+-10) |
-| VREF at 27 C, code 16 | 1.22756 V | 1.22744 V | -0.11 mV (+-5) |
-| dV/dT of VREF, worst point | | | 11.7 uV/C (20) |
-| trim range, step | 1.15852 to 1.29228 V, 0.350 % | | |
-| ngspice target, silicon target | 1.23609 V, 1.21469 V | | |
+| K of VR_PTAT, of VREF at code 16 | 10.0000, 9.9365 (10.0056 for zero TC at 27 C) | | |
+| M3, M4 against M2 at 27 C | -0.217 %, -0.241 % | | |
+| T0 of VR_PTAT | 26.50 C | 25.65 C | -0.85 C (+-10) |
+| VR_PTAT at 27 C | 1.23159 V | 1.23147 V | -0.12 mV (+-5) |
+| T0 of VREF at code 16 | 16.67 C | 15.72 C | -0.95 C (+-10) |
+| VREF at 27 C, code 16 | 1.22800 V | 1.22792 V | -0.08 mV (+-5) |
+| dV/dT of VREF, worst point | | | 13.2 uV/C (20) |
+| trim range, step | 1.15891 to 1.29277 V, 0.351 % | | |
+| ngspice target, silicon target | 1.23616 V, 1.21477 V | | |
 
-The supply current that the sizer predicts (branches, M0 at 1.3 times the branch current and the
-op-amp's tail; the start-up's pull-up, 0.22 uA at tt, is not counted) is given for each locked
-corner below; DR-11 holds it at 22 uA or less at ff_hot_5v0.
+The supply current that the sizer predicts at 3.3 V (the four branch legs, the op-amp's bias
+cell and legs each at its own width, NB's clamp, the folded branches and both start-ups'
+pull-ups) is given for each locked corner below, beside the iq bench's; the sizer holds it at
+20 uA or less at every corner (DR-20).
 
 | corner | tt | ss_cold_2v4 | ff_hot_5v0 | sf_hot_2v4 | fs_cold_5v0 |
 |---|---|---|---|---|---|
-| supply current (uA) | 7.89 | 5.35 | 12.33 | 12.33 | 5.35 |
+| sizer (uA) | 11.53 | 8.26 | 17.22 | 17.12 | 8.35 |
+| iq bench (uA) | 11.48 | 8.30 | 17.01 | 16.92 | 8.39 |
 
-The error budget is one sigma. The input pair is 9 x 100/20 um a side (18000 um2, 20.9 pF and
-19.4 pC a side), for an offset of 0.143 mV with the load's 0.067 mV (a load of 8 x 48/20 um,
-chosen to leave the pair 0.3 V of VSD at tt over -40 to 125 C). The mirror is 50/20 um in
-five series devices (5000 um2 a leg), for sigma(dI/I) = 0.113 % a leg against M2. The worst of
-40 trimmed TCs reads 28.5 ppm/C (median of 200 sets of 40) and 30.3 ppm/C at the 90th percentile,
-just over tc_trimmed_mc's 30 ppm/C; with the PNPs' IS and XTI mismatch alone it reads 23.1 ppm/C.
-The op-amp's offset, ten times larger at VREF, is the largest term.
+The error budget is one sigma. The input pair is 9 x 100/20 um a side (18,000 um2 and 22.3 pF a
+side), for an offset of 0.178 mV with the sinks' 0.091 mV, the top mirror's 0.070 mV and the
+bleeders' 0.051 mV, against a budget of 0.15 mV. Each mirror leg is two 40/20 um devices over
+four strings of eight res_xhigh_po units of 80 um, for sigma(dI/I) = 0.118 % a leg against M2.
+The worst of 40 trimmed TCs reads 28.9 ppm/C (median of 200 sets of 40) and 33.8 ppm/C at the
+90th percentile, over tc_trimmed_mc's 30 ppm/C; with the PNPs' IS and XTI mismatch alone it
+reads 23.1 ppm/C. The op-amp's offset, ten times larger at VREF, is the largest term.
 
 Junction leakage at hot, which the model leaves out, sets the worst slope difference: the tap
-switches at the taps of R2' and, since step 4, the power-down switch on the top of R2'. The
-sizer bench read 8.2 uV/C at 120 C on step 3's schematic, and reads 11.7 uV/C with step 4's
-op-amp, start-up and switch (run of commit d749cbd).
+switches at the taps of R2' and the power-down switch on the top of R2'. The sizer bench read
+8.2 uV/C at 120 C on step 3's schematic, and reads 13.2 uV/C with step 4b's loop (clean-clone
+`.ci/run` of 4e37ab0).
 
 ## 7. The core's schematics
 
@@ -203,28 +205,27 @@ regulate, and each that regulates also prints va_vb_mv and tail_vsd_v.
 | bench | what it prints | row |
 |---|---|---|
 | line | VREF at five supplies from 2.4 to 5.0 V: reg_mv_per_v, the worst va - vb, the least tail VSD | line_reg; va_vb and tail_vsd (own) |
-| iq | supply current at the row's 3.3 V | iq_3v3; amp_vos (own, sigma of va - vb over 40 samples) |
+| iq | supply current at the row's 3.3 V; at the corner's supply, the VSD of the input device and the VDS of the cascode on the output side | iq_3v3; amp_vos (own, sigma of va - vb over 40 samples); pair_vsd and casc_vds (own, at ss_cold_2v4) |
 | psrr | AC of 1 V on VDD, -20 log10 of VREF at 1 kHz | psrr_1k |
 | pd | supply current with PD high | pd_current |
 | noise | VREF's noise integrated from 0.1 to 10 Hz | noise (stretch) |
-| startup | three cases (a VDD ramp with PD low; PD falling after the ramp; a restart after PD was raised), the largest t99 and the tail's time to 95 %, none unless every case ends within 10 % of vref_target | startup |
+| startup | three cases (a VDD ramp with PD low; PD falling after the ramp; a restart after PD was raised), the largest t99 and the tail's time to 95 %; a case that ends more than 10 % from vref_target reads its span, 500 us | startup |
 | loop | the loop broken at the op-amp's output by double injection: loop gain, unity-gain frequency, phase margin | loop_pm (own, at least 55 degrees) |
 
 The project's own rows print as stretch rows, and [[goal]] entries in signoff/bandgap.toml gate
-loop_pm, va_vb and tail_vsd on the schematic. In the run of commit d749cbd every row is met on
-the schematic except startup, whose t99 reads 154 to 199 us against 50 us (167 to 363 us since its
-cases run 500 us, commit a9eaf21), and the op-amp's
-offset, sigma 0.158 mV against a budget of 0.15 mV. The phase margin reads 58.2 to 62.1 degrees.
-doc/reports/regulating-loop.md gives the design, every figure, the start-up variants tried and
-the crossings study (`signoff sim signoff/crossings.toml iq loop startup --schematic`).
+loop_pm, va_vb, tail_vsd, pair_vsd, casc_vds and iq_3v3 (at 20 uA) on the schematic.
 
 Three candidates of a faster loop were compared on probe netlists under the same benches (step
-4a): two stages with a cascoded load and a tail of its own (A), one folded-cascode stage driving
-pgate (B), and B with the mirror legs degenerated by res_xhigh_po (C). The report "The loop for a
-50 us start-up" (doc/reports/loop-study.md) gives their figures and chooses C at the present
-branch current, whose probe starts in 26.5 to 43.6 us at tt, ss_cold_2v4 and fs_cold_5v0
-(tests/cases/loop_study/measure.sh c1 on commit cbafbdc); tests/cases/loop_study/README.md says
-how to run the probes. The chosen loop enters the design in step 4b.
+4a, the report "The loop for a 50 us start-up", doc/reports/loop-study.md), and the chosen one,
+one folded-cascode stage driving pgate with a bias cell of its own and degenerated mirror legs,
+is the design since step 4b. In the `.ci/run` of a clean clone of commit 4e37ab0 every row is
+met on the schematic: t99 26.3 to 43.0 us (ss_cold_2v4), phase margin 63.3 to 70.1 degrees at
+21.3 to 32.2 kHz, PSRR 49.36 dB at worst (ss_cold_2v4), supply current 17.01 uA at worst at
+3.3 V (ff_hot_5v0). The op-amp's offset misses its budget: sigma 0.197 mV over 40 samples
+against 0.15 mV. doc/reports/regulating-loop.md, section 7, gives every figure, and the
+crossings study (`signoff sim signoff/crossings.toml iq loop startup psrr --schematic`); its
+sections 1 to 6 are the record of step 4's loop. tests/cases/loop_study/README.md says how to run
+the probes.
 
 ## 9. The trim
 
@@ -234,16 +235,16 @@ vref_target (that code's VREF at 27 C), the LSB and the code. It is a design con
 block, and no fault's build remakes it. benches/trim.ctl is the one file that picks a code: five
 steps of successive approximation at 27 C and the run's supply, keeping a bit while VREF is at or
 below vref_target + LSB/2. The tc bench trims, then reads VREF from -40 to 125 C at the trimmed
-code and at code 16. The target's figures are those of `make target` on 2026-12-25, and the rows'
-those of `.ci/run` on a clean clone of commit 87e9df6.
+code and at code 16. The target's figures are those of `make target` of commit 4e37ab0, and the
+rows' those of `.ci/run` on a clean clone of that commit.
 
 | figure | value |
 |---|---|
-| target code, vref_target | 18, 1.236070 V |
-| LSB | 4.313 mV (0.351 %) |
-| trim range at 27 C | 1.15842 to 1.29214 V |
-| tc_trimmed, five corners (limit 30 ppm/C) | 19.96 to 28.69 ppm/C (sf_hot_2v4, code 19) |
-| tc_untrimmed, five corners (stretch 50 ppm/C) | 33.76 to 36.51 ppm/C |
+| target code, vref_target | 18, 1.236556 V |
+| LSB | 4.317 mV (0.349 %) |
+| trim range at 27 C | 1.15884 to 1.29267 V |
+| tc_trimmed, five corners (limit 30 ppm/C) | 20.02 to 28.24 ppm/C (sf_hot_2v4, code 19) |
+| tc_untrimmed, five corners (stretch 50 ppm/C) | 33.94 to 36.95 ppm/C |
 
 Fault emitter_1to4 is caught by tc_trimmed; fault ratio_plus_10pct is not, because the trim
 range covers its 4.4 % shift (clean-clone `.ci/run` of commit 2c5f415). doc/reports/trim.md gives
@@ -256,14 +257,14 @@ reset to code 16), and rtl/pwr_seq.v the power-up sequencer that holds it: after
 and EN it lowers PD, waits STARTUP_CYCLES clocks (512), loads the code input into the register,
 waits SETTLE_CYCLES clocks (8) and raises READY. `make rtl-test` runs their Icarus testbenches,
 and `make rtl` builds their d_cosim models in build/rtl/ for the trim and powerup benches. The
-figures below are those of `signoff sim signoff/bandgap.toml powerup trim --schematic` on the
-tree of commit 72732aa; doc/reports/trim-register.md gives every corner.
+figures below are those of the `.ci/run` of a clean clone of commit 4e37ab0;
+doc/reports/trim-register.md gives every corner of the run of commit 72732aa, before step 4b.
 
 | figure | value |
 |---|---|
 | smallest code step, five corners (trim_monotonic, at least 0.5 LSB) | 0.9983 LSB (sf_hot_2v4) |
 | worst switch path | 1.88 Mohm (ss_cold_2v4, code 31) |
-| VREF error at READY, five corners (powerup_ready, at most 1 %) | 0.0004 % (fs_cold_5v0) |
+| VREF error at READY, five corners (powerup_ready, at most 1 %) | 0.0012 % (ss_cold_2v4) |
 | READY after the end of the VDD ramp, 1 MHz clock | 530.6 us |
 
 Fault trim_bits_reversed (the register's bits reversed onto the pins) is caught by

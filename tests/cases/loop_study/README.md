@@ -10,6 +10,7 @@ build/netlist.
 | probes.py | the sizing of every candidate, and the writer of its folder: `python3 tests/cases/loop_study/probes.py [CANDIDATE...]` |
 | a1/, b1/, b2/, c1/, c2/ | the candidates' midvbe_mirror, midvbe_amp, midvbe_start and midvbe_bgr, their starting guess nodeset.inc and their loop deck loop.spice, written by probes.py |
 | m1/ to m6/ | c1 with one group of the op-amp's devices changed, for the offset over 40 samples |
+| d5/, d6/ | step 4b's probes of the chosen loop: c1 with each mirror leg over four strings of 32 units (d5), and with the bleeders as two 2/20 devices in series (d6) |
 | c2/midvbe_rarray.spice | the resistor array at c2's branch current, written by `python -m midvbe size --i-ua 2.0`, `python -m midvbe render` on that sizing and xschem's netlister |
 | study.toml | the configuration that runs them, never the sign-off |
 | run.sh | one candidate under the benches: `tests/cases/loop_study/run.sh c1 build/study/runs/x loop startup -- --corner tt` |
