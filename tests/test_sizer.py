@@ -194,7 +194,7 @@ def test_pair_gate_capacitance_against_an_ac_run(tmp_path, predicted):
     read-out, against the gate's AC current at 1 kHz with source, drain and bulk held (a second
     simulation); the input capacitance of the sizing is the fingers of one side."""
     fingers = predicted["amp"]["pair_n"]
-    gm_per_a, caps = loop.characterise(tmp_path / "mos", branches_of(predicted))
+    gm_per_a, finger_cgg = loop.characterise(tmp_path / "mos", branches_of(predicted))
     current = predicted["loop"]["tail_ua"] * 1e-6 / 2 / fingers
     w, l = predicted["amp"]["pair_w_um"], predicted["amp"]["pair_l_um"]
     diode = "\n".join([
@@ -212,7 +212,7 @@ def test_pair_gate_capacitance_against_an_ac_run(tmp_path, predicted):
         ".control", "set num_threads=1", "ac lin 1 1k 1k",
         "let cgg = abs(imag(i(vg))) / (2 * 3.14159265 * 1e3)", "print cgg", ".endc", ".end"])
     cgg = figures(ngspice(tmp_path / "ac", deck), "cgg")[0]
-    assert caps.finger_cgg_f[fingers] == pytest.approx(cgg, rel=0.05)
+    assert finger_cgg[fingers] == pytest.approx(cgg, rel=0.05)
     assert predicted["loop"]["input_pf"] == pytest.approx(cgg * fingers * 1e12, rel=0.05)
 
 
@@ -417,3 +417,69 @@ def test_gm_over_i_gate_the_wrong_way_fails(kind, v_gate, v_more):
 def test_zero_outside_the_range_takes_the_nearer_end(slope, edge):
     """A curve that rises over the whole range peaks past 125 C; one that falls, before -40 C."""
     assert core._zero_or_edge(lambda t: slope + 0 * np.asarray(t)) == edge
+
+
+# ---- the loop's ngspice read-outs refuse what is not a working circuit -------------------------
+
+class FakeRun(dict):
+    """An ngspice result with the named vectors."""
+
+
+def fake(monkeypatch, vectors):
+    monkeypatch.setattr(loop.ngspice, "run", lambda *args, **kwargs: FakeRun(vectors))
+
+
+@pytest.mark.parametrize("dc, fails", [(18e-6, False), (-18e-6, True), (0.0, True)])
+def test_stage_response_needs_a_positive_transconductance(tmp_path, monkeypatch, dc, fails):
+    """OUT's AC current for 1 V between the inputs flows out of its source: the stage's gm is
+    its negative. A stage that gives none, or the wrong sign, is refused."""
+    freqs = np.array([10.0, 1e3])
+    fake(monkeypatch, {"frequency": freqs, "i(vout)": np.array([-dc, -dc * 0.9], dtype=complex)})
+    branches = loop.Branches(0.4, {"tail": 2.0, "sink": 0.44, "clamp": 0.06, "replica": 0.08,
+                                   "casc": 0.16, "tail_replica": 0.06, "bleed": 0.05})
+    if fails:
+        with pytest.raises(SizerError, match="op-amp stage"):
+            loop.stage_response(tmp_path, branches, 9, 0.63, 1.67)
+    else:
+        got = loop.stage_response(tmp_path, branches, 9, 0.63, 1.67)
+        assert got[1][0] == pytest.approx(dc)
+
+
+@pytest.mark.parametrize("q1, q2, fails", [(1e-13, 1e-12, False), (-1e-13, 1e-12, True),
+                                           (1e-13, -1e-12, True)])
+def test_pnp_capacitance_must_be_positive_in_either_group(tmp_path, monkeypatch, q1, q2, fails):
+    """1 A of AC into an emitter of 20 kohm and C at 10 kHz reads 1 / (1/R + j w C); a group
+    whose reading gives no capacitance is refused, in either group."""
+    w = 2 * math.pi * 1e4
+
+    def emitter(c):
+        return 1 / (1 / 20e3 + 1j * w * c)
+
+    fake(monkeypatch, {"v(eq1)": np.array([emitter(q1)]), "v(eq2)": np.array([emitter(q2)])})
+    if fails:
+        with pytest.raises(SizerError, match="pnp groups"):
+            loop.pnp_admittance(tmp_path, "W3p40L3p40", 1.35e-6, 8)
+    else:
+        assert loop.pnp_admittance(tmp_path, "W3p40L3p40", 1.35e-6, 8) == \
+            pytest.approx((q1, q2), rel=1e-9)
+
+
+@pytest.mark.parametrize("unit_a, fails", [(0.4e-6, False), (0.049e-6, True), (5.1e-6, True)])
+def test_a_bias_cell_that_did_not_start_is_refused(tmp_path, monkeypatch, unit_a, fails):
+    """The unit leg must carry between 0.05 and 5 uA at the corner, or the cell did not start."""
+    vectors = {"temp-sweep": np.array([-40.0, 27.0, 125.0]), "i(vup)": np.full(3, -0.2e-6)}
+    vectors |= {f"i(vm{name})": np.full(3, -unit_a)
+                for name in ("unit", *loop.LEGS, *loop.NB_LEGS)}
+    fake(monkeypatch, vectors)
+    tt = Corner("tt", "tt", 3.3, 27.0, "nom")
+    if fails:
+        with pytest.raises(SizerError, match="not started"):
+            loop.bias_currents(tmp_path, [tt])
+    else:
+        branches, pullup = loop.bias_currents(tmp_path, [tt])
+        assert branches["tt"].unit == pytest.approx(0.4) and pullup["tt"] == pytest.approx(0.2)
+
+
+def test_a_response_between_its_points_by_hand():
+    """Half-way in log frequency between 1 and 100 Hz the response is the mean of the two."""
+    assert mirror.at_frequency([1.0, 100.0], [1 + 0j, 3 - 2j], 10.0) == pytest.approx(2 - 1j)

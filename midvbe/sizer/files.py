@@ -82,8 +82,8 @@ def sizing_toml(d: Design, run: dict[str, str]) -> str:
            " steps; *_tried: p90 of each m1 the sizer tried")
         gates = loop.gate_um2
         lines += _table("loop", [
-            ("bias_ua", _n(loop.bias_ua)), ("tail_ua", _n(loop.tail_ua)),
-            ("sink_ua", _n(loop.sink_ua)), ("fold_ua", _n(loop.fold_ua)),
+            ("bias_ua", _n(loop.branches.unit)), ("tail_ua", _n(loop.branches.tail)),
+            ("sink_ua", _n(loop.branches.sink)), ("fold_ua", _n(loop.branches.fold)),
             ("ugf_khz", _n(loop.ugf_hz / 1e3)), ("phase_margin_deg", _n(loop.pm_deg)),
             ("pnp_q1_pf", _n(loop.pnp_pf[0])), ("pnp_q2_pf", _n(loop.pnp_pf[1])),
             ("pgate_pf", _n(loop.pgate_pf)), ("input_pf", _n(loop.input_pf)),
@@ -196,8 +196,9 @@ def report(d: Design) -> None:
               f" of {legs.r_series} units (gm R {legs.degeneration:.2f}), sigma(dI/I)"
               f" {legs.sigma_pct:.3f} % (device {legs.device_pct:.3f}, resistor"
               f" {legs.resistor_pct:.3f})")
-        print(f"op-amp: bias {loop.bias_ua:.3f} uA a unit, tail {loop.tail_ua:.3f} uA, sinks"
-              f" {loop.sink_ua:.3f} uA, folded branches {loop.fold_ua:.3f} uA; input pair"
+        branches = loop.branches
+        print(f"op-amp: bias {branches.unit:.3f} uA a unit, tail {branches.tail:.3f} uA, sinks"
+              f" {branches.sink:.3f} uA, folded branches {branches.fold:.3f} uA; input pair"
               f" {loop.pair_n} x {lp.PAIR_FINGER[0]:g}/{lp.PAIR_FINGER[1]:g} a side")
         print(f"offset sigma {loop.vos_sigma_mv:.4f} mV: "
               + ", ".join(f"{name} {value:.4f}" for name, value in loop.terms_mv.items()))

@@ -125,22 +125,6 @@ class Loop:
     branches_by_corner: dict[str, Branches] = field(default_factory=dict)
     pullup_by_corner_ua: dict[str, float] = field(default_factory=dict)
 
-    @property
-    def bias_ua(self) -> float:
-        return self.branches.unit
-
-    @property
-    def tail_ua(self) -> float:
-        return self.branches.tail
-
-    @property
-    def sink_ua(self) -> float:
-        return self.branches.sink
-
-    @property
-    def fold_ua(self) -> float:
-        return self.branches.fold
-
 
 # ---- the bias cell's current at each process and temperature -----------------------------------
 
@@ -223,7 +207,7 @@ def bias_currents(folder: Path, corners: list[Corner]) -> tuple[dict[str, Branch
 
 def device_deck(branches: Branches) -> str:
     """Each group as a diode at its current and 1 % more, for gm/I: one input finger at each
-    count's current, the sinks, the top mirror and a cascode; the input finger's Cgg."""
+    count's current, the sinks, the top mirror and the bleeders; the input finger's Cgg."""
     lines = ["vdd vdd 0 3.3"]
     saved = []
     tail, sink, fold = branches.tail * 1e-6, branches.sink * 1e-6, branches.fold * 1e-6
@@ -250,7 +234,6 @@ def device_deck(branches: Branches) -> str:
         stack(f"pair{count}", "p", *PAIR_FINGER, 1, tail / 2 / count)
     stack("sink", "n", SINK[1], SINK[2], SINK[0], sink)
     stack("top", "p", TOP[1], TOP[2], TOP[0], fold)
-    stack("casc", "n", *CASC, 1, fold)
     stack("bleed", "n", BLEEDER[1], BLEEDER[2], BLEEDER[0], branches.legs["bleed"] * 1e-6)
     saved += [f"@m.xmpair{count}a_0.m{PFET}[cgg]" for count in PAIR_FINGERS]
     lines.append(f".save {' '.join(saved)}")
@@ -258,12 +241,8 @@ def device_deck(branches: Branches) -> str:
     return "\n".join(lines)
 
 
-@dataclass
-class Caps:
-    finger_cgg_f: dict[int, float]
-
-
-def characterise(folder: Path, branches: Branches) -> tuple[dict[str, float], Caps]:
+def characterise(folder: Path, branches: Branches) -> tuple[dict[str, float], dict[int, float]]:
+    """gm/I of each group, and Cgg of one input finger at each count."""
     run = ngspice.run("loop devices", device_deck(branches), folder / "devices")
 
     def q(device, model, name):
@@ -275,9 +254,9 @@ def characterise(folder: Path, branches: Branches) -> tuple[dict[str, float], Ca
 
     gm_per_a = {f"pair{count}": gm(f"pair{count}", "p") for count in PAIR_FINGERS}
     gm_per_a |= {name: gm(name, kind) for name, kind in
-                 (("sink", "n"), ("top", "p"), ("casc", "n"), ("bleed", "n"))}
-    caps = Caps(finger_cgg_f={n: q(f"xmpair{n}a_0", PFET, "cgg") for n in PAIR_FINGERS})
-    return gm_per_a, caps
+                 (("sink", "n"), ("top", "p"), ("bleed", "n"))}
+    cgg = {n: q(f"xmpair{n}a_0", PFET, "cgg") for n in PAIR_FINGERS}
+    return gm_per_a, cgg
 
 
 def stage_deck(branches: Branches, pair_n: int, va_v: float, out_v: float) -> str:
@@ -392,7 +371,7 @@ def loop_gain(freq_hz, gm_pair, gm_leg, r1_ohm: float, re_ohm: float, c_pgate: f
     gates load va and vb against TAIL, which follows their mean, so the two sides' gate
     capacitance acts as half of one side's from va to vb; Q1's and Q2's groups load va and e2
     with their capacitance. gm_pair and gm_leg are numbers or functions of f; poles_hz are
-    further poles, and a pole named y1 is the top mirror's, with its zero at twice it."""
+    further poles."""
     s = 2j * math.pi * freq_hz
     g_e, g_r, y = 1 / re_ohm, 1 / r1_ohm, s * c_input / 2
     # nodal equations of va, vb and e2 with the same current into va and vb
@@ -403,11 +382,8 @@ def loop_gain(freq_hz, gm_pair, gm_leg, r1_ohm: float, re_ohm: float, c_pgate: f
     pair = gm_pair(freq_hz) if callable(gm_pair) else gm_pair
     leg = gm_leg(freq_hz) if callable(gm_leg) else gm_leg
     gain = pair / (s * c_pgate) * leg * (vb - va)
-    for name, pole in poles_hz.items():
-        if name == "y1":
-            gain *= (1 + s / (2 * 2 * math.pi * pole)) / (1 + s / (2 * math.pi * pole))
-        else:
-            gain /= 1 + s / (2 * math.pi * pole)
+    for pole in poles_hz.values():
+        gain /= 1 + s / (2 * math.pi * pole)
     return complex(gain)
 
 
@@ -460,7 +436,7 @@ def size_loop(folder: Path, legs: Legs, i_ua: float, r1_ohm: float, re_ohm: floa
     if "tt" not in branches:
         raise SizerError("no corner tt to size the loop at")
     tt = branches["tt"]
-    gm_per_a, caps = characterise(folder, tt)
+    gm_per_a, finger_cgg = characterise(folder, tt)
     chosen = None
     for count in PAIR_FINGERS:
         terms = offset_terms(count, gm_per_a, tt)
@@ -474,7 +450,7 @@ def size_loop(folder: Path, legs: Legs, i_ua: float, r1_ohm: float, re_ohm: floa
     tail, sink = tt.tail * 1e-6, tt.sink * 1e-6
     # M1..M4 with their sources following pgate; the spare legs, off, at their whole Cgg
     c_pgate = (4 * legs.gate_f + 2 * legs.spare_gate_f) * PGATE_EXTRA
-    c_input = chosen * caps.finger_cgg_f[chosen]
+    c_input = chosen * finger_cgg[chosen]
     c_q1, c_q2 = pnp_admittance(folder, pnp[0], i_ua * 1e-6, pnp[1])
     stage = stage_response(folder, tt, chosen, va_v, legs.gate_v)
     ugf, pm = crossing(lambda f: loop_gain(
@@ -482,7 +458,7 @@ def size_loop(folder: Path, legs: Legs, i_ua: float, r1_ohm: float, re_ohm: floa
         c_q1, c_q2))
     return Loop(
         legs=legs, pair_n=chosen, branches=tt, gm_per_a=gm_per_a,
-        pair_cgg_f=caps.finger_cgg_f[chosen], terms_mv=terms,
+        pair_cgg_f=finger_cgg[chosen], terms_mv=terms,
         vos_sigma_mv=math.sqrt(sum(v ** 2 for v in terms.values())),
         ugf_hz=ugf, pm_deg=pm, pnp_pf=(c_q1 * 1e12, c_q2 * 1e12),
         slew_v_per_us=slew_v_per_us(sink, tail, c_pgate), pgate_pf=c_pgate * 1e12,
