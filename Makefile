@@ -19,7 +19,7 @@ NETLISTS   := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 LAYOUTS    := $(wildcard layout/*.tcl)
 GDS        := $(patsubst layout/%.tcl,build/gds/midvbe_%.gds,$(LAYOUTS))
 
-.PHONY: all install fit size render netlist target layout rtl rtl-test signoff test lock clean
+.PHONY: all install fit size render netlist pictures target layout rtl rtl-test signoff test lock clean
 
 all: install fit size render netlist layout rtl signoff
 
@@ -62,6 +62,18 @@ netlist: render
 	  xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
 	    -o build/netlist -N $$cell.spice $$sch > build/netlist/$$cell.xschem.log 2>&1 || exit 1; \
 	  grep -q "^\.subckt $$cell " build/netlist/$$cell.spice || { echo "no .subckt $$cell in its netlist"; exit 1; }; \
+	done
+
+# An SVG picture of every schematic in build/pictures, on a light background. xschem's full
+# zoom leaves out the top of the title line, so the picture is zoomed out one step from it.
+pictures: render
+	mkdir -p build/pictures $(HOME)/.xschem
+	for sch in $(SCHEMATICS); do \
+	  cell=$$(basename $$sch .sch); \
+	  xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+	    --command "xschem zoom_full; xschem zoom_out; xschem print svg build/pictures/$$cell.svg" \
+	    $$sch > build/pictures/$$cell.xschem.log 2>&1 || exit 1; \
+	  test -s build/pictures/$$cell.svg || { echo "no picture of $$cell"; exit 1; }; \
 	done
 
 # Each layout/CELL.tcl draws midvbe_CELL from build/layout/sizing.tcl and writes build/gds/midvbe_CELL.gds.

@@ -615,3 +615,46 @@ the schematic", section 7, names. The work found the cases below.
      - both patches made again against render.py; a test applies every patch in tests/faults to a copy of the project
      - tests/test_netlists.py, test_every_fault_patch_applies
      - closed
+
+10. The drawn schematics (repair of step 3)
+-------------------------------------------
+
+Every cell was drawn as a wired xschem template, and the tap selection and the block, which
+midvbe/cells.py had typed out as grids of labelled devices, became templates too. Run: ``pytest
+tests/test_netlists.py`` and ``make pictures`` on the working tree before the commit that drew
+them, and ``.ci/run`` on a clean clone of that commit. The work found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 24 12 22 24 18
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - X-1
+     - no schematic in xschem/ held a wire: midvbe_bgr was a row of blocks with a label on every pin, midvbe_trimsel a grid of 134 transistors, midvbe_pnp8 and midvbe_rarray rows of labelled symbols, so no cell could be read or changed in xschem
+     - medium: the design cannot be reviewed from its drawings
+     - wired templates for midvbe_pnp8, midvbe_rarray, midvbe_trimsel (a column of transmission gates a level, each level's gates one vectored instance) and midvbe_bgr (the mirror over the resistor array over the emitters, the op-amp on the left, the tap selection on the right); symbols with their pins on four sides
+     - tests/test_netlists.py, test_drawn_cells_give_the_typed_out_circuits: every cell of the block, device by device and net by net, against the netlists that the typed-out schematics of 275740d gave, at the project's sizing and at ``size --i-ua 1``; test_every_schematic_is_wired; the pictures of ``make pictures``
+     - closed
+   * - X-2
+     - the tapped section's two labels in midvbe_rarray listed 32 tap names each and ran over each other
+     - low: a drawing that cannot be read
+     - the taps as one bus, ``R2XP,TAP[31..1]`` and ``TAP[31..0]``
+     - the picture of midvbe_rarray
+     - closed
+   * - X-3
+     - a bus port (``TAP[0..31]``) in a schematic whose symbol lists 32 pins makes xschem exit with code 10 ("schematic pin not in symbol"), though it still writes a netlist that reads the same
+     - high: make netlist stops
+     - the symbols carry the taps and the trim code as bus pins, which expand to the same ports in the same order
+     - make netlist, and the .subckt lines in test_drawn_cells_give_the_typed_out_circuits
+     - closed
+   * - X-4
+     - fault emitter_1to4's patch no longer matched midvbe/render.py: ``patch`` applied it with fuzz 2 at an offset of 16 lines, so a moved hunk could have planted its bug elsewhere
+     - medium: a fault may test something else
+     - the three patches of render.py made again against it; the test applies every patch without fuzz
+     - tests/test_netlists.py, test_every_fault_patch_applies
+     - closed

@@ -2,8 +2,8 @@
 # midvbe/render.py: schematics and symbols from design/sizing.toml
 # ----------------------------------------------------------------------------------------------
 # Writes xschem/*.sch and xschem/*.sym (committed, each naming this command in its first line)
-# and build/layout/sizing.tcl, the layout scripts' copy. The arrays, the mirror, the op-amp and
-# the start-up come from templates/, the tap selection and the block from midvbe/cells.py. Every
+# and build/layout/sizing.tcl, the layout scripts' copy. Every schematic is a template of
+# templates/ with the sizing's values filled in, every symbol comes from midvbe/cells.py. Every
 # text is made before the first file is written, so a bad sizing writes nothing.
 from __future__ import annotations
 
@@ -41,22 +41,14 @@ def header(template: str) -> str:
     return HEADER.replace("design/sizing.toml", f"templates/{template}.sch and design/sizing.toml")
 
 
-def tap_names(n_tap: int) -> list[str]:
-    return [f"TAP{k}" for k in range(n_tap)]
-
-
 def rarray_sch(s: Sizing, template: str) -> str:
     r1_p, r1_m = string_labels("R1P", "R1M", "r1n", s.n_r1)
     r2_p, r2_m = string_labels("R2P", "R2M", "r2n", s.n_r2)
     r2xl_p, r2xl_m = string_labels("TAP0", "R2XM", "r2xln", s.n_r2x_low)
     r2xs_p, r2xs_m = string_labels("R2XP", "TAP0", "r2xsn", s.n_shunt)
-    taps = tap_names(s.n_tap)
     # element k of R2XT runs from TAP(k+1) (R2XP for the top one) down to TAPk
-    r2xt_p = ",".join(["R2XP", *reversed(taps[1:])])
-    r2xt_m = ",".join(reversed(taps))
-    pins = "\n".join(
-        f"C {{devices/iopin.sym}} 1300 {-300 + 20 * i} 0 0 {{name=p{i + 1} lab={name}}}"
-        for i, name in enumerate(cells.PORTS["midvbe_rarray"]))
+    r2xt_p = f"R2XP,TAP[{s.n_tap - 1}..1]"
+    r2xt_m = f"TAP[{s.n_tap - 1}..0]"
     return Template(template).substitute(
         w_um=f"{s.w_um:g}", l_um=f"{s.l_um:g}", res_model=s.res_model, res_sym=s.res_model,
         n_r2x_low=s.n_r2x_low, n_tap=s.n_tap, n_shunt=s.n_shunt,
@@ -64,8 +56,8 @@ def rarray_sch(s: Sizing, template: str) -> str:
         r2_hi=s.n_r2 - 1, r2_p=r2_p, r2_m=r2_m,
         r2xl_hi=s.n_r2x_low - 1, r2xl_p=r2xl_p, r2xl_m=r2xl_m,
         r2xt_hi=s.n_tap - 1, r2xt_p=r2xt_p, r2xt_m=r2xt_m,
-        r2xs_hi=s.n_shunt - 1, r2xs_p=r2xs_p, r2xs_m=r2xs_m,
-        ports=pins, header=header("midvbe_rarray"))
+        r2xs_hi=s.n_shunt - 1, r2xs_p=r2xs_p, r2xs_m=r2xs_m, tap_hi=s.n_tap - 1,
+        header=header("midvbe_rarray"))
 
 
 def pnp8_sch(s: Sizing, template: str) -> str:
@@ -158,8 +150,11 @@ def amp_sch(s: Sizing, template: str) -> str:
         header=header("midvbe_amp"))
 
 
-def start_sch(s: Sizing, template: str) -> str:
-    return Template(template).substitute(header=header("midvbe_start"))
+def fixed_sch(cell: str):
+    """The filler of a cell whose template holds no value of the sizing."""
+    def fill(s: Sizing, template: str) -> str:
+        return Template(template).substitute(header=header(cell))
+    return fill
 
 
 def sizing_spice(s: Sizing) -> list[str]:
@@ -189,8 +184,13 @@ def sizing_tcl(s: Sizing) -> str:
     return "\n".join(lines) + "\n"
 
 
-TEMPLATES = {"midvbe_pnp8": pnp8_sch, "midvbe_rarray": rarray_sch, "midvbe_mirror": mirror_sch,
-             "midvbe_amp": amp_sch, "midvbe_start": start_sch}
+TEMPLATES = {"midvbe_pnp8":    pnp8_sch,
+             "midvbe_rarray":  rarray_sch,
+             "midvbe_mirror":  mirror_sch,
+             "midvbe_amp":     amp_sch,
+             "midvbe_start":   fixed_sch("midvbe_start"),
+             "midvbe_trimsel": fixed_sch("midvbe_trimsel"),
+             "midvbe_bgr":     fixed_sch("midvbe_bgr")}
 
 
 def outputs(root: Path, sizing_file: Path) -> dict[Path, str]:
@@ -198,11 +198,8 @@ def outputs(root: Path, sizing_file: Path) -> dict[Path, str]:
     texts = {root / f"xschem/{cell}.sch": fill(s, (root / f"templates/{cell}.sch").read_text())
              for cell, fill in TEMPLATES.items()}
     texts[root / "build/layout/sizing.tcl"] = sizing_tcl(s)
-    typed = HEADER.replace("from design/sizing.toml", "(midvbe/cells.py) from design/sizing.toml")
-    for cell, make in cells.CELLS.items():
-        texts[root / f"xschem/{cell}.sch"] = make(s).text(typed)
-    for cell, pins in cells.PORTS.items():
-        texts[root / f"xschem/{cell}.sym"] = cells.symbol(pins, HEADER, cells.DIRECTIONS.get(cell))
+    for cell in cells.PORTS:
+        texts[root / f"xschem/{cell}.sym"] = cells.symbol(cell, HEADER)
     return texts
 
 

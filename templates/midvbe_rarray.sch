@@ -4,38 +4,58 @@ K {}
 V {}
 S {}
 E {}
-T {midvbe_rarray: R1, R2 and R2' of one unit res_xhigh_po, w = ${w_um} um, l = ${l_um} um} -40 -340 0 0 0.4 0.4 {}
-T {R2' runs from R2XM (Q4) through ${n_r2x_low} units to TAP0, then through the tapped section to R2XP (M4):} -40 -300 0 0 0.25 0.25 {}
-T {${n_tap} units in series, tap k at the foot of unit k, shunted by ${n_shunt} units in series from TAP0 to R2XP.} -40 -280 0 0 0.25 0.25 {}
-T {Dummies (RD) at both ends of the row, every terminal on VSS. Bodies on VSS, the guard ring's net.} -40 -260 0 0 0.25 0.25 {}
-T {R1} 0 -120 0 0 0.3 0.3 {}
+T {midvbe_rarray: R1, R2 and R2' in one row of res_xhigh_po units} -340 -400 0 0 0.6 0.6 {}
+T {Every unit is w = ${w_um} um, l = ${l_um} um. Each string is one vectored instance, its inner nodes on a bus.} -340 -330 0 0 0.3 0.3 {}
+T {R2' runs from R2XP (M4) through the tapped section, ${n_tap} units with tap k at the foot of unit k, shunted by ${n_shunt} units,} -340 -300 0 0 0.3 0.3 {}
+T {to TAP0, then through ${n_r2x_low} units to R2XM (Q4). Dummies RD close both ends of the row. Bodies on VSS, the guard ring's net.} -340 -270 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -300 -80 2 0 {name=p1 lab=R1P}
+C {devices/iopin.sym} -300 -50 2 0 {name=p2 lab=R1M}
+C {devices/iopin.sym} -300 -20 2 0 {name=p3 lab=R2P}
+C {devices/iopin.sym} -300 10 2 0 {name=p4 lab=R2M}
+C {devices/iopin.sym} -300 40 2 0 {name=p5 lab=R2XP}
+C {devices/iopin.sym} -300 70 2 0 {name=p6 lab=R2XM}
+C {devices/iopin.sym} -300 100 2 0 {name=p7 lab=TAP[0..${tap_hi}]}
+C {devices/iopin.sym} -300 440 2 0 {name=p8 lab=VSS}
+N -300 440 1340 440 {}
+T {R1} -60 -160 0 0 0.4 0.4 {}
 C {sky130_fd_pr/${res_sym}.sym} 0 0 0 0 {name=R1[${r1_hi}:0] L=${l_um} model=${res_model} spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=${r1_p}}
-C {devices/lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=${r1_m}}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=VSS}
-T {R2} 200 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/${res_sym}.sym} 200 0 0 0 {name=R2[${r2_hi}:0] L=${l_um} model=${res_model} spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 200 -30 0 0 {name=l4 sig_type=std_logic lab=${r2_p}}
-C {devices/lab_pin.sym} 200 30 0 0 {name=l5 sig_type=std_logic lab=${r2_m}}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=VSS}
-T {R2' low} 400 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/${res_sym}.sym} 400 0 0 0 {name=R2XL[${r2xl_hi}:0] L=${l_um} model=${res_model} spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 -30 0 0 {name=l7 sig_type=std_logic lab=${r2xl_p}}
-C {devices/lab_pin.sym} 400 30 0 0 {name=l8 sig_type=std_logic lab=${r2xl_m}}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l9 sig_type=std_logic lab=VSS}
-T {R2' taps} 600 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/${res_sym}.sym} 600 0 0 0 {name=R2XT[${r2xt_hi}:0] L=${l_um} model=${res_model} spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 -30 0 0 {name=l10 sig_type=std_logic lab=${r2xt_p}}
-C {devices/lab_pin.sym} 600 30 0 0 {name=l11 sig_type=std_logic lab=${r2xt_m}}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {R2' shunt} 800 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/${res_sym}.sym} 800 0 0 0 {name=R2XS[${r2xs_hi}:0] L=${l_um} model=${res_model} spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 -30 0 0 {name=l13 sig_type=std_logic lab=${r2xs_p}}
-C {devices/lab_pin.sym} 800 30 0 0 {name=l14 sig_type=std_logic lab=${r2xs_m}}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l15 sig_type=std_logic lab=VSS}
-T {dummies} 1000 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/${res_sym}.sym} 1000 0 0 0 {name=RD[1:0] L=${l_um} model=${res_model} spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1000 -30 0 0 {name=l16 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1000 30 0 0 {name=l17 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 980 0 0 0 {name=l18 sig_type=std_logic lab=VSS}
-${ports}
+N 0 -30 0 -80 {}
+C {devices/lab_pin.sym} 0 -80 0 1 {name=l1 sig_type=std_logic lab=${r1_p}}
+N 0 30 0 80 {}
+C {devices/lab_pin.sym} 0 80 0 1 {name=l2 sig_type=std_logic lab=${r1_m}}
+N -20 0 -20 440 {}
+T {R2} 240 -160 0 0 0.4 0.4 {}
+C {sky130_fd_pr/${res_sym}.sym} 300 0 0 0 {name=R2[${r2_hi}:0] L=${l_um} model=${res_model} spiceprefix=X mult=1}
+N 300 -30 300 -80 {}
+C {devices/lab_pin.sym} 300 -80 0 1 {name=l3 sig_type=std_logic lab=${r2_p}}
+N 300 30 300 80 {}
+C {devices/lab_pin.sym} 300 80 0 1 {name=l4 sig_type=std_logic lab=${r2_m}}
+N 280 0 280 440 {}
+T {R2' shunt} 540 -160 0 0 0.4 0.4 {}
+C {sky130_fd_pr/${res_sym}.sym} 600 0 0 0 {name=R2XS[${r2xs_hi}:0] L=${l_um} model=${res_model} spiceprefix=X mult=1}
+N 600 -30 600 -80 {}
+C {devices/lab_pin.sym} 600 -80 0 1 {name=l5 sig_type=std_logic lab=${r2xs_p}}
+N 600 30 600 80 {}
+C {devices/lab_pin.sym} 600 80 0 1 {name=l6 sig_type=std_logic lab=${r2xs_m}}
+N 580 0 580 440 {}
+T {R2' taps} 840 -160 0 0 0.4 0.4 {}
+C {sky130_fd_pr/${res_sym}.sym} 900 0 0 0 {name=R2XT[${r2xt_hi}:0] L=${l_um} model=${res_model} spiceprefix=X mult=1}
+N 900 -30 900 -80 {}
+C {devices/lab_pin.sym} 900 -80 0 1 {name=l7 sig_type=std_logic lab=${r2xt_p}}
+N 900 30 900 80 {}
+C {devices/lab_pin.sym} 900 80 0 1 {name=l8 sig_type=std_logic lab=${r2xt_m}}
+N 880 0 880 440 {}
+T {R2' low} 690 150 0 0 0.4 0.4 {}
+C {sky130_fd_pr/${res_sym}.sym} 750 280 0 0 {name=R2XL[${r2xl_hi}:0] L=${l_um} model=${res_model} spiceprefix=X mult=1}
+N 750 250 750 210 {}
+C {devices/lab_pin.sym} 750 210 0 1 {name=l9 sig_type=std_logic lab=${r2xl_p}}
+N 750 310 750 350 {}
+C {devices/lab_pin.sym} 750 350 0 1 {name=l10 sig_type=std_logic lab=${r2xl_m}}
+N 730 280 730 440 {}
+T {dummies} 1140 -160 0 0 0.4 0.4 {}
+C {sky130_fd_pr/${res_sym}.sym} 1200 0 0 0 {name=RD[1:0] L=${l_um} model=${res_model} spiceprefix=X mult=1}
+N 1200 -30 1200 -60 {}
+N 1200 -60 1340 -60 {}
+N 1340 -60 1340 440 {}
+N 1200 30 1200 440 {}
+N 1180 0 1180 440 {}

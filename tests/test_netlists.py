@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------------------------
 # test_netlists.py: the schematics' netlists hold the sizing's units
 # ----------------------------------------------------------------------------------------------
+import os
 import re
 import shutil
 import subprocess
@@ -111,6 +112,100 @@ def test_a_wrong_count_is_seen(root, project_copy, tmp_path):
     netlist = small_netlist(root, project_copy, tmp_path, "midvbe_rarray")
     with pytest.raises(AssertionError):
         rarray_checks(netlist, root / "design/sizing.toml")
+
+
+# ---- the drawn schematics against the typed-out ones -----------------------------------------
+
+# midvbe_bgr and every cell below it, as netlisted from the schematics that midvbe/cells.py typed
+# out before the cells were drawn, at the project's sizing and at `size --i-ua 1`
+FIXTURES = {"design/sizing.toml":           "tests/cases/netlists/midvbe_bgr_design.spice",
+            "tests/cases/sizing_i1p0.toml": "tests/cases/netlists/midvbe_bgr_i1p0.spice"}
+
+
+def circuit(text: str) -> dict[str, tuple[list[str], list[tuple[str, ...]]]]:
+    """Each .subckt's ports and its sorted element lines, as words; comments left out. A line
+    outside a .subckt other than .end, or a .subckt left open, fails."""
+    cells_found, name = {}, None
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            assert name is None, f"{words[1]} opens inside {name}"
+            name = words[1]
+            cells_found[name] = (words[2:], [])
+        elif words[0] == ".ends":
+            assert name is not None, "an .ends with no .subckt"
+            name = None
+        elif name is not None:
+            cells_found[name][1].append(tuple(words))
+        else:
+            assert words == [".end"], f"a line outside every .subckt: {line}"
+    assert name is None, f"{name} is never closed"
+    assert cells_found, "no .subckt"
+    return {cell: (ports, sorted(lines)) for cell, (ports, lines) in cells_found.items()}
+
+
+def same_circuit(found: str, fixture: str) -> None:
+    got, want = circuit(found), circuit(fixture)
+    assert sorted(got) == sorted(want), "the cells differ"
+    for cell, (ports, lines) in want.items():
+        assert got[cell][0] == ports, f"{cell}: ports"
+        assert len({line[0] for line in lines}) == len(lines), f"{cell}: a name used twice"
+        missing = sorted(set(lines) - set(got[cell][1]))
+        extra = sorted(set(got[cell][1]) - set(lines))
+        assert not missing and not extra, \
+            f"{cell}: {len(missing)} elements differ, first {missing[:1]} against {extra[:1]}"
+        assert len(got[cell][1]) == len(lines), f"{cell}: an element repeated"
+
+
+@pytest.mark.parametrize("sizing", sorted(FIXTURES))
+def test_drawn_cells_give_the_typed_out_circuits(root, project_copy, tmp_path, sizing):
+    """Device by device and net by net, every cell of the block at two sizings."""
+    render.main(project_copy, root / sizing)
+    netlist = xschem_netlist(project_copy / "xschem/midvbe_bgr.sch", tmp_path / "net",
+                             tmp_path / "home")
+    same_circuit(netlist, (root / FIXTURES[sizing]).read_text())
+
+
+def test_the_circuit_comparison_sees_a_change(root):
+    """The comparison itself: two nets swapped on one device, a device gone, a port moved and a
+    garbled deck each fail it."""
+    fixture = (root / FIXTURES["design/sizing.toml"]).read_text()
+    same_circuit(fixture, fixture)
+    swapped = re.sub(r"^(XMNL0_3) s0_3 tb0 TAP6 ", r"\1 TAP6 tb0 s0_3 ", fixture, flags=re.M)
+    gone = re.sub(r"^XQ3 .*\n(\+.*\n)*", "", fixture, flags=re.M)
+    moved = fixture.replace(".subckt midvbe_pnp8 E1 E2 E3 E4 VSS", ".subckt midvbe_pnp8 E2 E1 E3 E4 VSS")
+    open_cell = fixture.replace(".ends\n", "\n", 1)
+    for changed in (swapped, gone, moved):
+        assert changed != fixture
+        with pytest.raises(AssertionError):
+            same_circuit(changed, fixture)
+    with pytest.raises(AssertionError, match="opens inside"):
+        circuit(open_cell)
+    with pytest.raises(AssertionError, match="no .subckt"):
+        circuit("")
+
+
+def test_every_schematic_is_wired(root):
+    """No schematic in xschem/ is a set of labelled pins alone."""
+    for sch in sorted((root / "xschem").glob("*.sch")):
+        wires = [line for line in sch.read_text().splitlines() if line.startswith("N ")]
+        assert len(wires) >= 10, f"{sch.name}: {len(wires)} wires"
+
+
+def test_make_pictures_draws_every_schematic(root, tmp_path):
+    copy = tmp_path / "project"
+    for part in ("design", "templates", "xschem", "midvbe"):
+        shutil.copytree(root / part, copy / part)
+    shutil.copy(root / "Makefile", copy)
+    home = tmp_path / "home"
+    run = subprocess.run(["make", "-s", "pictures"], cwd=copy, capture_output=True, text=True,
+                         env=os.environ | {"HOME": str(home)})
+    assert run.returncode == 0, run.stdout + run.stderr
+    for sch in (root / "xschem").glob("*.sch"):
+        svg = (copy / f"build/pictures/{sch.stem}.svg").read_text()
+        assert svg.startswith("<svg") and svg.count("<text") > 10, sch.stem
 
 
 # ---- mirror, op-amp and start-up -------------------------------------------------------------
@@ -352,13 +447,15 @@ def test_no_startup_fault_takes_out_mkick(root, project_copy, tmp_path):
 @pytest.mark.parametrize("fault", sorted(p.name for p in (ROOT / "tests/faults").glob("*.patch")))
 def test_every_fault_patch_applies(root, tmp_path, fault):
     """signoff applies each planted bug to a copy of the project; one that no longer applies
-    leaves its fault an error, never a catch."""
+    leaves its fault an error, never a catch. No fuzz: a hunk whose context has moved could
+    land where it plants another bug."""
     files = subprocess.run(["git", "ls-files"], cwd=root, capture_output=True, text=True,
                            check=True).stdout.split()
     for name in files:
         if (root / name).is_file():
             (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
             shutil.copy(root / name, tmp_path / name)
-    run = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(root / "tests/faults" / fault)],
+    run = subprocess.run(["patch", "-p1", "--dry-run", "--fuzz=0",
+                          "-i", str(root / "tests/faults" / fault)],
                          cwd=tmp_path, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
