@@ -26,8 +26,10 @@ bt4   t4       0 v = v(vdd)
 
 * The transient runs at reltol=1e-4, not at the op benches' 1e-6, because at 1e-6 a case takes
 * several times as long. Case c's operating point still regulates to a few microvolts. Its largest
-* step is 0.2 us: at 0.5 us, case b could settle R2' with nodes above VDD while PD was high.
-.options reltol=1e-4 noinit
+* step is 0.2 us: at 0.5 us, case b could settle R2' with nodes above VDD while PD was high. It
+* integrates by Gear: by the trapezoidal rule, case b at fs_cold_5v0 left vtop at -3.1 V and VREF
+* at 4.33 V for one order of the netlist's elements.
+.options reltol=1e-4 noinit method=gear
 .include bgr_nodeset.inc
 
 .control

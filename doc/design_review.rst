@@ -620,9 +620,12 @@ the schematic", section 7, names. The work found the cases below.
 -------------------------------------------
 
 Every cell was drawn as a wired xschem template, and the tap selection and the block, which
-midvbe/cells.py had typed out as grids of labelled devices, became templates too. Run: ``pytest
-tests/test_netlists.py`` and ``make pictures`` on the working tree before the commit that drew
-them, and ``.ci/run`` on a clean clone of that commit. The work found the cases below.
+midvbe/cells.py had typed out as grids of labelled devices, became templates too. Runs:
+``pytest tests/test_netlists.py`` and ``make pictures`` on the working tree; ``.ci/run`` on a
+clean clone of commit 2b0727b (stopped in the faults stage once the spec stage had failed);
+``signoff sim signoff/bandgap.toml startup --schematic`` on the trees of 275740d, 2b0727b and
+the commit after it; ``signoff sim signoff/bandgap.toml iq --schematic --samples 40`` on the
+last. The work found the cases below.
 
 .. list-table::
    :header-rows: 1
@@ -658,3 +661,21 @@ them, and ``.ci/run`` on a clean clone of that commit. The work found the cases 
      - the three patches of render.py made again against it; the test applies every patch without fuzz
      - tests/test_netlists.py, test_every_fault_patch_applies
      - closed
+   * - X-5
+     - the kit draws each mismatch sample in the order of the netlist's elements; with the block's instances in the drawing's order (commit 2b0727b) amp_vos read 0.2468 mV over 40 samples where it had read 0.1966 mV, the same circuit with other samples
+     - medium: a mismatch row moves with the drawing, and samples cannot be compared from run to run
+     - the templates keep the elements of every cell in the order of the typed-out netlists, with the tap selection, whose gates are now vectored level by level, last in the block
+     - test_drawn_cells_give_the_typed_out_circuits checks the order of every cell but the tap selection; the iq bench over 40 samples reads 0.1965937 mV again
+     - closed
+   * - X-6
+     - with the trapezoidal rule and a 0.2 us step, case b of the startup bench at fs_cold_5v0 left vtop at -3.1 V and VREF at 4.33 V (from 1.9 us, in power-down) for one order of the elements, and read the case as dead (500 us); the kit's res_xhigh_po body turns negative past some 63 V a unit, so such a state holds (S4-1)
+     - high: a binding row fails on a solver artefact
+     - Gear integration in benches/startup.spice, as in powerup
+     - startup at the five corners for the three orders: no dead case, t99 equal within 0.003 us between them (42.99 us at ss_cold_2v4, 26.31 us for case b at fs_cold_5v0)
+     - closed on the schematic
+   * - X-7
+     - case c's operating point at fs_cold_5v0 fails direct Newton iteration from the starting guess in every order tried; with the order of 2b0727b its dynamic gmin stepping printed "out of range for ^" from R1's body, which voids the run (S4-2), and with the order kept by X-5 it does not
+     - high: a bench can void its run when the netlist changes, as extraction will change it
+     - none yet: the guess holds every named node within 0.15 V of the solution, and a fixed gmin ladder lands on a state with VREF at 1.98 V
+     - the startup bench's log at fs_cold_5v0 in every whole run
+     - open

@@ -16,12 +16,12 @@ C {devices/opin.sym} 640 -20 0 0 {name=p5 lab=VREF}
 C {devices/opin.sym} 640 -120 0 0 {name=p6 lab=VR_PTAT}
 N -800 -380 -180 -380 {}
 N -800 340 400 340 {}
-C {midvbe_mirror.sym} -80 -260 0 0 {name=xmir}
-C {midvbe_rarray.sym} 0 0 0 0 {name=xres}
 C {midvbe_pnp8.sym} -80 200 0 0 {name=xpnp}
-C {midvbe_trimsel.sym} 380 0 0 0 {name=xtrim}
+C {midvbe_rarray.sym} 0 0 0 0 {name=xres}
+C {midvbe_mirror.sym} -80 -260 0 0 {name=xmir}
 C {midvbe_amp.sym} -460 -100 0 1 {name=xamp}
 C {midvbe_start.sym} -560 150 0 0 {name=xstart}
+C {midvbe_trimsel.sym} 380 0 0 0 {name=xtrim}
 N -180 -320 -180 -380 {}
 N -260 -260 -300 -260 {}
 C {devices/lab_pin.sym} -300 -260 0 0 {name=l1 sig_type=std_logic lab=pdb}

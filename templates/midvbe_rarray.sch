@@ -31,20 +31,6 @@ C {devices/lab_pin.sym} 300 -80 0 1 {name=l3 sig_type=std_logic lab=${r2_p}}
 N 300 30 300 80 {}
 C {devices/lab_pin.sym} 300 80 0 1 {name=l4 sig_type=std_logic lab=${r2_m}}
 N 280 0 280 440 {}
-T {R2' shunt} 540 -160 0 0 0.4 0.4 {}
-C {sky130_fd_pr/${res_sym}.sym} 600 0 0 0 {name=R2XS[${r2xs_hi}:0] L=${l_um} model=${res_model} spiceprefix=X mult=1}
-N 600 -30 600 -80 {}
-C {devices/lab_pin.sym} 600 -80 0 1 {name=l5 sig_type=std_logic lab=${r2xs_p}}
-N 600 30 600 80 {}
-C {devices/lab_pin.sym} 600 80 0 1 {name=l6 sig_type=std_logic lab=${r2xs_m}}
-N 580 0 580 440 {}
-T {R2' taps} 840 -160 0 0 0.4 0.4 {}
-C {sky130_fd_pr/${res_sym}.sym} 900 0 0 0 {name=R2XT[${r2xt_hi}:0] L=${l_um} model=${res_model} spiceprefix=X mult=1}
-N 900 -30 900 -80 {}
-C {devices/lab_pin.sym} 900 -80 0 1 {name=l7 sig_type=std_logic lab=${r2xt_p}}
-N 900 30 900 80 {}
-C {devices/lab_pin.sym} 900 80 0 1 {name=l8 sig_type=std_logic lab=${r2xt_m}}
-N 880 0 880 440 {}
 T {R2' low} 690 150 0 0 0.4 0.4 {}
 C {sky130_fd_pr/${res_sym}.sym} 750 280 0 0 {name=R2XL[${r2xl_hi}:0] L=${l_um} model=${res_model} spiceprefix=X mult=1}
 N 750 250 750 210 {}
@@ -52,6 +38,20 @@ C {devices/lab_pin.sym} 750 210 0 1 {name=l9 sig_type=std_logic lab=${r2xl_p}}
 N 750 310 750 350 {}
 C {devices/lab_pin.sym} 750 350 0 1 {name=l10 sig_type=std_logic lab=${r2xl_m}}
 N 730 280 730 440 {}
+T {R2' taps} 840 -160 0 0 0.4 0.4 {}
+C {sky130_fd_pr/${res_sym}.sym} 900 0 0 0 {name=R2XT[${r2xt_hi}:0] L=${l_um} model=${res_model} spiceprefix=X mult=1}
+N 900 -30 900 -80 {}
+C {devices/lab_pin.sym} 900 -80 0 1 {name=l7 sig_type=std_logic lab=${r2xt_p}}
+N 900 30 900 80 {}
+C {devices/lab_pin.sym} 900 80 0 1 {name=l8 sig_type=std_logic lab=${r2xt_m}}
+N 880 0 880 440 {}
+T {R2' shunt} 540 -160 0 0 0.4 0.4 {}
+C {sky130_fd_pr/${res_sym}.sym} 600 0 0 0 {name=R2XS[${r2xs_hi}:0] L=${l_um} model=${res_model} spiceprefix=X mult=1}
+N 600 -30 600 -80 {}
+C {devices/lab_pin.sym} 600 -80 0 1 {name=l5 sig_type=std_logic lab=${r2xs_p}}
+N 600 30 600 80 {}
+C {devices/lab_pin.sym} 600 80 0 1 {name=l6 sig_type=std_logic lab=${r2xs_m}}
+N 580 0 580 440 {}
 T {dummies} 1140 -160 0 0 0.4 0.4 {}
 C {sky130_fd_pr/${res_sym}.sym} 1200 0 0 0 {name=RD[1:0] L=${l_um} model=${res_model} spiceprefix=X mult=1}
 N 1200 -30 1200 -60 {}

@@ -159,13 +159,38 @@ def same_circuit(found: str, fixture: str) -> None:
         assert len(got[cell][1]) == len(lines), f"{cell}: an element repeated"
 
 
+def element_order(text: str) -> dict[str, list[str]]:
+    order, name = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith(("*", "+")):
+            continue
+        if words[0] == ".subckt":
+            name = words[1]
+            order[name] = []
+        elif words[0] == ".ends":
+            name = None
+        elif name is not None:
+            order[name].append(words[0])
+    return order
+
+
 @pytest.mark.parametrize("sizing", sorted(FIXTURES))
 def test_drawn_cells_give_the_typed_out_circuits(root, project_copy, tmp_path, sizing):
-    """Device by device and net by net, every cell of the block at two sizings."""
+    """Device by device and net by net, every cell of the block at two sizings. The kit draws
+    its mismatch in the order of the elements, so every cell but the tap selection, which is
+    last in the block, keeps its order too and each sample stays the same sample."""
     render.main(project_copy, root / sizing)
     netlist = xschem_netlist(project_copy / "xschem/midvbe_bgr.sch", tmp_path / "net",
                              tmp_path / "home")
-    same_circuit(netlist, (root / FIXTURES[sizing]).read_text())
+    fixture = (root / FIXTURES[sizing]).read_text()
+    same_circuit(netlist, fixture)
+    got, want = element_order(netlist), element_order(fixture)
+    assert list(got) == list(want)
+    assert got["midvbe_bgr"][-1] == "xtrim"
+    for cell in want:
+        if cell != "midvbe_trimsel":
+            assert got[cell] == want[cell], f"{cell}: elements in another order"
 
 
 def test_the_circuit_comparison_sees_a_change(root):
