@@ -70,9 +70,9 @@ def version() -> str:
     return f"ngspice-{found[1]}"
 
 
-def deck_text(title: str, body: str, section: str) -> str:
+def deck_text(title: str, body: str, section: str, seed: int) -> str:
     library = pdk_root() / LIBRARY
-    return f"{title}\n.lib {library} {section}\n{body.rstrip()}\n.end\n"
+    return f"{title}\n.lib {library} {section}\n.option seed={seed}\n{body.rstrip()}\n.end\n"
 
 
 def log_failures(text: str) -> list[str]:
@@ -84,8 +84,10 @@ def run(title: str, body: str, folder: Path, section: str = "tt", seed: int = SE
     """Runs one deck in `folder` (the worker's own) and returns every vector of its raw file.
 
     The deck holds its analysis as a dot card, without a .control block, because ngspice writes
-    the -r raw file only then. The kit's spinit, one thread and the seed go into the folder's
-    .spiceinit, which ngspice reads from its working folder.
+    the -r raw file only then. The kit's spinit and one thread go into the folder's .spiceinit,
+    which ngspice reads from its working folder. The seed goes into the deck as an option, as
+    signoff seeds its samples: `set rndseed` in .spiceinit does not hold the kit's mismatch draws
+    from run to run.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -97,9 +99,8 @@ def run(title: str, body: str, folder: Path, section: str = "tt", seed: int = SE
         stale.unlink(missing_ok=True)
 
     spinit = (pdk_root() / SPINIT).read_text()
-    (folder / ".spiceinit").write_text(
-        f"{spinit.rstrip()}\nset num_threads=1\nset rndseed={seed}\n")
-    deck.write_text(deck_text(title, body, section))
+    (folder / ".spiceinit").write_text(f"{spinit.rstrip()}\nset num_threads=1\n")
+    deck.write_text(deck_text(title, body, section, seed))
 
     code = Ngspice.run(deck.resolve(), cwd=folder, exe_log=True, timeout=None)
     text = log.read_text(errors="replace") if log.exists() else ""

@@ -15,10 +15,28 @@ def test_run_reads_the_raw_file_with_one_thread(tmp_path, monkeypatch):
     assert list((tmp_path / "elsewhere").iterdir()) == [], "the run wrote outside its folder"
     assert result["v(b)"][0] == pytest.approx(0.75, rel=1e-9)
     assert result["V(B)"][0] == result["v(b)"][0]
-    init = (tmp_path / "run/.spiceinit").read_text()
-    assert "set num_threads=1" in init and f"set rndseed={ngspice.SEED}" in init
+    assert "set num_threads=1" in (tmp_path / "run/.spiceinit").read_text()
+    assert f"\n.option seed={ngspice.SEED}\n" in result.deck.read_text()
     with pytest.raises(ngspice.NgspiceError, match="no vector 'v\\(c\\)'"):
         result["v(c)"]
+
+
+# one unit of res_xhigh_po and one nfet_g5v0d10v5 under the kit's mismatch
+MISMATCH = ("vr a 0 1\nxr a 0 0 sky130_fd_pr__res_xhigh_po_1p41 L=9.1 mult=1\n"
+            "vd d 0 1\nvg g 0 1\nxm d g 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 mult=1\n"
+            ".op\n")
+
+
+def test_mismatch_draws_repeat_for_a_seed(tmp_path):
+    """Two runs with one seed draw the same sample to the last digit, a run with another seed
+    another one."""
+    def draw(folder, seed):
+        run = ngspice.run("mismatch draw", MISMATCH, tmp_path / folder, section="tt_mm", seed=seed)
+        return float(run["i(vr)"][0]), float(run["i(vd)"][0])
+
+    first, again, other = draw("a", 7), draw("b", 7), draw("c", 8)
+    assert first == again
+    assert first[0] != other[0] and first[1] != other[1]
 
 
 def test_error_names_deck_and_log(tmp_path):
