@@ -190,10 +190,9 @@ def run_ops(name: str, title: str, temps_c, code: int, root: Path, netlist: Path
         stale.unlink(missing_ok=True)
 
     spinit = (ngspice.pdk_root() / ngspice.SPINIT).read_text()
-    (folder / ".spiceinit").write_text(
-        f"{spinit.rstrip()}\nset num_threads=1\nset rndseed={ngspice.SEED}\n")
+    (folder / ".spiceinit").write_text(f"{spinit.rstrip()}\nset num_threads=1\n")
     body = deck_body(netlist.resolve(), (root / NODESET).resolve(), temps_c, code, printed.name)
-    deck.write_text(ngspice.deck_text(title, body, SECTION))
+    deck.write_text(ngspice.deck_text(title, body, SECTION, ngspice.SEED))
 
     try:
         done = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=folder,
