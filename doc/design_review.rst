@@ -142,7 +142,7 @@ reading (section 3) has one row below. A row is closed only when its test or run
      - medium: CI overruns its budget
      - mctc sweeps the trimmed code only; mc judges one op at 2.4 V; start-up cases back to 200 us once t99 is 40 us or less
      - the CI time on 2 cores in each step's closing note
-     - open (step 7); the startup cases stay at 500 us, because t99 reads 43.0 us at ss_cold_2v4, over 40 us
+     - open (step 7); the startup cases stay at 500 us, because t99 reads 43.0 us at ss_cold_2v4, over 40 us. ``.ci/run`` takes 2884 s on 2 cores without the Monte Carlo benches (clean clone of bd97bf1), so their 15 minutes need the tc deck's cost cut first
    * - DR-22
      - candidate A's cascode takes headroom from the input pair at ss_cold_2v4, or a lower load VGS raises the load's offset share
      - medium: offset or headroom budget missed
@@ -625,7 +625,10 @@ midvbe/cells.py had typed out as grids of labelled devices, became templates too
 clean clone of commit 2b0727b (stopped in the faults stage once the spec stage had failed);
 ``signoff sim signoff/bandgap.toml startup --schematic`` on the trees of 275740d, 2b0727b and
 the commit after it; ``signoff sim signoff/bandgap.toml iq --schematic --samples 40`` on the
-last. The work found the cases below.
+last; ``.ci/run`` on clean clones of bd97bf1, exit 0 after 1839 s on 6 cores and after 2884 s
+on 2 cores, SIGNOFF OPEN with every failing item on signoff/pending and every row within 0.13 %
+of the clean-clone run of 275740d but powerup_ready (9.06e-6 % against 8.90e-6 % at tt). The
+work found the cases below.
 
 .. list-table::
    :header-rows: 1
