@@ -19,7 +19,7 @@ NETLISTS   := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 LAYOUTS    := $(wildcard layout/*.tcl)
 GDS        := $(patsubst layout/%.tcl,build/gds/midvbe_%.gds,$(LAYOUTS))
 
-.PHONY: all install fit size render netlist pictures target layout rtl rtl-test signoff test lock clean
+.PHONY: all install fit size render netlist pictures target spread mc layout rtl rtl-test signoff test lock clean
 
 all: install fit size render netlist layout rtl signoff
 
@@ -46,6 +46,21 @@ size: install
 # design/trim_target.spice rewritten only when its numbers move.
 target: install netlist
 	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PY) -m midvbe target
+
+# Measured spread of the untrimmed VREF, for the trim range: the tc bench at the five corners
+# and the mc bench over 200 mismatch samples on the schematics, then design/trim_spread.toml.
+SPREAD_SAMPLES := 200
+spread: install netlist
+	signoff sim signoff/bandgap.toml tc --schematic --samples 0 --out build/spread/corners
+	signoff sim signoff/bandgap.toml mc --schematic --samples $(SPREAD_SAMPLES) --out build/spread/samples
+	$(PY) -m midvbe spread --samples $(SPREAD_SAMPLES)
+
+# Monte Carlo of the trimmed block: mc and mctc over 500 samples, mc with its temperature sweep
+# at 2.4 V, then doc/reports/mc500.md and its picture. Not part of CI.
+MC_SAMPLES := 500
+mc: install netlist rtl
+	signoff sim signoff/bandgap.toml mc mctc --schematic --samples $(MC_SAMPLES) --at mc_sweep=1 --out build/mc
+	$(PY) -m midvbe mc --samples $(MC_SAMPLES)
 
 # The sizing's copies: every schematic and symbol in xschem/, and build/layout/sizing.tcl.
 # render needs only the standard library, so a fault's copy of the project builds without .venv.

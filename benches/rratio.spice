@@ -17,12 +17,13 @@ v1 r1m 0 dc 0.6
 v2 r2m 0 dc 0.6
 v2x r2xm 0 dc 0.6
 
-* ratios of unit counts: R2' is n_r2x_low units, then the tapped section, n_tap units in series
-* shunted by n_shunt units in series; tap k sits k/n_tap of the way up the section
+* ratios of unit counts: R1 is n_r1 units (strings in parallel); R2' is n_r2x_low units, the fine
+* section of n_fine units, then the tapped section, n_tap units in series shunted by n_shunt
+* units; tap k sits k/n_tap of the way up the section
 .param sec = {n_tap * n_shunt / (n_tap + n_shunt)}
 bk2 k2 0 v = {n_r2 / n_r1}
-bk2x k2x 0 v = {(n_r2x_low + sec) / n_r1}
-bk16 k16 0 v = {(n_r2x_low + sec * 16 / n_tap) / n_r1}
+bk2x k2x 0 v = {(n_r2x_low + n_fine + sec) / n_r1}
+bk16 k16 0 v = {(n_r2x_low + n_fine + sec * 16 / n_tap) / n_r1}
 
 .control
 set num_threads=1

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------------------------
-# benches/tc.py: box-method TC of VREF, trimmed and at code 16
+# benches/tc.py: box-method TC of VREF of the tc and mctc benches
 # ----------------------------------------------------------------------------------------------
 from __future__ import annotations
 
@@ -31,20 +31,21 @@ def read_points(path: Path) -> list[dict[str, float]]:
     return read_groups(path, FIELDS, BenchError)
 
 
-def sweeps(points: list[dict[str, float]]) -> tuple[dict, list[dict], list[dict]]:
-    """The point at 27 C, then the sweep at its code and the sweep at code 16."""
+def sweeps(points: list[dict[str, float]], untrimmed: bool = True) -> tuple[dict, list[list[dict]]]:
+    """The point at 27 C, then the sweep at its code and, with untrimmed, the sweep at code 16."""
     count = round((RANGE_C[1] - RANGE_C[0]) / STEP_C) + 1
-    if len(points) != 1 + 2 * count:
-        raise BenchError(f"{len(points)} points, not {1 + 2 * count}")
+    runs = 2 if untrimmed else 1
+    if len(points) != 1 + runs * count:
+        raise BenchError(f"{len(points)} points, not {1 + runs * count}")
     first = points[0]
     code = first["code"]
     if code != round(code) or not 0 <= code < CODES:
         raise BenchError(f"the trimmed code {code:g} is not one of 0 to {CODES - 1}")
     if abs(first["temp_c"] - AT_C) > 1e-6:
         raise BenchError(f"the first point is at {first['temp_c']:g} C, not {AT_C:g} C")
-    trimmed, untrimmed = points[1:1 + count], points[1 + count:]
+    runs_of = [points[1 + k * count:1 + (k + 1) * count] for k in range(runs)]
 
-    for sweep, want_code in ((trimmed, code), (untrimmed, UNTRIMMED_CODE)):
+    for sweep, want_code in zip(runs_of, (code, UNTRIMMED_CODE)):
         for index, point in enumerate(sweep):
             want_c = RANGE_C[0] + index * STEP_C
             if abs(point["temp_c"] - want_c) > 1e-6:
@@ -60,9 +61,9 @@ def sweeps(points: list[dict[str, float]]) -> tuple[dict, list[dict], list[dict]
                              f" (va - vb = {point['va_vb_v'] * 1e3:.4g} mV)")
         if point["vref_v"] <= 0:
             raise BenchError(f"VREF is {point['vref_v']:g} V at {where}")
-    for sweep in (trimmed, untrimmed):
+    for sweep in runs_of:
         smooth(sweep)
-    return first, trimmed, untrimmed
+    return first, runs_of
 
 
 def smooth(sweep: list[dict[str, float]]) -> None:
@@ -84,16 +85,26 @@ def box_tc_ppm(volts: list[float]) -> float:
     return (max(volts) - min(volts)) / (mean * (RANGE_C[1] - RANGE_C[0])) * 1e6
 
 
-def figures(points: list[dict[str, float]]) -> dict[str, float]:
-    first, trimmed, untrimmed = sweeps(points)
-    return {"tc_trim_ppm": box_tc_ppm([point["vref_v"] for point in trimmed]),
-            "tc_untrim_ppm": box_tc_ppm([point["vref_v"] for point in untrimmed]),
-            "vref_27_v": first["vref_v"],
-            "code": first["code"]}
+def figures(points: list[dict[str, float]], untrimmed: bool = True) -> dict[str, float]:
+    first, runs_of = sweeps(points, untrimmed)
+    found = {"tc_trim_ppm": box_tc_ppm([point["vref_v"] for point in runs_of[0]])}
+    if untrimmed:
+        found["tc_untrim_ppm"] = box_tc_ppm([point["vref_v"] for point in runs_of[1]])
+    return found | {"vref_27_v": first["vref_v"], "code": first["code"]}
+
+
+# tc sweeps the trimmed code and code 16; mctc, one sample of the Monte Carlo, the trimmed code
+BENCHES = {"tc": True, "mctc": False}
 
 
 def main(argv: list[str]) -> int:
-    return run_post("tc", lambda run: figures(read_points(run / "tc.txt")), BenchError)
+    bench = argv[0] if argv else "tc"
+    if bench not in BENCHES or len(argv) > 1:
+        print(f"tc.py: usage: tc.py [{' | '.join(BENCHES)}], not {' '.join(argv)}", file=sys.stderr)
+        return 2
+    untrimmed = BENCHES[bench]
+    return run_post(bench, lambda run: figures(read_points(run / f"{bench}.txt"), untrimmed),
+                    BenchError)
 
 
 if __name__ == "__main__":

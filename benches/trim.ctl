@@ -2,8 +2,9 @@
 * ----------------------------------------------------------------------------------------------
 * A bench includes this after its circuit. The circuit must drive T4..T0 from the parameter code
 * through benches/trim_pins.inc, start its op from benches/bgr_nodeset.inc and include
-* design/trim_target.spice. The chosen code is left in const.trim_code, and the circuit at that
-* code and at the run's own temperature.
+* design/trim_target.spice. The chosen code is left in const.trim_code, VREF at code 16 (the
+* first step) in const.trim_vref16, and the circuit at that code and at the run's own
+* temperature.
 
 .control
 set num_threads=1
@@ -16,9 +17,10 @@ if $?temp
 end
 
 setplot const
-let trim_code  = 0
-let trim_trial = 0
-let trim_step  = 0
+let trim_code   = 0
+let trim_trial  = 0
+let trim_step   = 0
+let trim_vref16 = 0
 
 * MSB first, from code 0
 foreach trim_weight 16 8 4 2 1
@@ -29,6 +31,9 @@ foreach trim_weight 16 8 4 2 1
   reset
   option temp = 27
   op
+  if const.trim_step eq 1
+    let const.trim_vref16 = v(vref)
+  end
 
 * VREF rises with the code, so keeping every bit that leaves VREF at or below half an LSB over
 * the target ends on the nearest code, a tie going to the upper one.

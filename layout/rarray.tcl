@@ -1,14 +1,14 @@
-# midvbe_rarray: R1, R2 and R2' of the bandgap as one row of equal unit res_xhigh_po, drawn from
-# build/layout/sizing.tcl. Run from the project root by `make layout`; writes
-# build/gds/midvbe_rarray.gds.
-#
-# The units stand side by side along x, their length along y, in the palindromic order of
-# layout/lib/interleave.tcl, so every group has its centroid at the row's centre and the ratios
-# R2/R1 and R2'/R1 hold under a linear gradient along the row. A dummy at each end gives the
-# outer units the same neighbourhood as the inner ones (same etch and implant surroundings).
-# Each group is a series string through its units in column order; the links run on metal2
-# lanes above and below the row, reached from the heads by via1. A p+ tap ring on VSS holds
-# the substrate, the resistors' body, at one potential around the whole array.
+# ----------------------------------------------------------------------------------------------
+# layout/rarray.tcl: midvbe_rarray, R1, R2 and R2' in one row
+# ----------------------------------------------------------------------------------------------
+# Draws build/gds/midvbe_rarray.gds from build/layout/sizing.tcl, run from the project root by
+# `make layout`. Equal res_xhigh_po units stand side by side along x, their length along y, in
+# the palindromic order of layout/lib/interleave.tcl, so every group has its centroid at the
+# row's centre and the ratios R2/R1 and R2'/R1 hold under a linear gradient along the row. A
+# dummy at each end gives the outer units the same neighbourhood as the inner ones. A group is
+# one or more parallel series strings through its units in column order (layout/lib/
+# rarray_route.tcl); the links run on metal2 lanes above and below the row, reached from the
+# heads by via1. A p+ tap ring on VSS holds the substrate, the resistors' body, around the array.
 
 source build/layout/sizing.tcl
 source layout/lib/interleave.tcl
@@ -74,19 +74,22 @@ set ring_gap_met [i 0.3]  ;# ring metal1 to the lanes' pads and stubs
 set pitch [expr {$uw + $res_space}]
 
 # ---------------------------------------------------------------- order and connectivity
-set counts [list R1 $sizing(n_r1) R2 $sizing(n_r2) R2XL $sizing(n_r2x_low) \
-                R2XT $sizing(n_tap) R2XS $sizing(n_shunt)]
+set counts [list R1 [expr {$sizing(r1_series) * $sizing(r1_strings)}] R2 $sizing(n_r2) \
+                R2XL $sizing(n_r2x_low) R2XF [expr {$sizing(fine_series) * $sizing(fine_strings)}] \
+                R2XT $sizing(n_tap) R2XS [expr {$sizing(shunt_series) * $sizing(shunt_strings)}]]
 set order [interleave $counts]
 set n [llength $order]
-# The schematic's strings (xschem/midvbe_rarray.sch): R2XT unit k runs from TAP(k+1) down to TAPk,
-# so with unit k in the k-th R2XT column its inner node k is TAPk; R2XP tops the last unit.
-set chains {
-    R1   R1P  R1M  {}
-    R2   R2P  R2M  {}
-    R2XL TAP0 R2XM {}
-    R2XT TAP0 R2XP TAP
-    R2XS TAP0 R2XP {}
-}
+# The strings of xschem/midvbe_rarray.sch. R2XT unit k runs from TAP(k+1) down to TAPk, so with
+# unit k in the k-th R2XT column its inner node k is TAPk and R2XP tops the last unit. R2XL
+# starts at R2XM: with n_r2x_low and fine_series both odd, R2XL and R2XF then meet their inner
+# node r2xf on side b only, and r2xf needs no cross column.
+set chains [list \
+    R1   R1P  R1M  {}  $sizing(r1_strings) \
+    R2   R2P  R2M  {}  1 \
+    R2XL R2XM r2xf {}  1 \
+    R2XF TAP0 r2xf {}  $sizing(fine_strings) \
+    R2XT TAP0 R2XP TAP 1 \
+    R2XS TAP0 R2XP {}  $sizing(shunt_strings)]
 set heads [rarray_heads $order $chains]
 set nets [rarray_nets $heads [expr {$n + 2}]]
 set lanes [rarray_lanes $nets]

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------------------------
-# midvbe/__main__.py: python -m midvbe fit | size | render | target
+# midvbe/__main__.py: python -m midvbe fit | size | render | target | spread | mc
 # ----------------------------------------------------------------------------------------------
 import argparse
 import sys
@@ -31,6 +31,13 @@ def main(argv=None) -> int:
     p.add_argument("--root", type=Path, default=Path("."))
     p.add_argument("--check", action="store_true",
                    help="compare with design/trim_target.spice and write nothing")
+    p = sub.add_parser("spread", help="the untrimmed VREF's spread into design/trim_spread.toml,"
+                                      " from the runs of make spread")
+    p.add_argument("--root", type=Path, default=Path("."))
+    p.add_argument("--samples", type=int, required=True, help="mismatch samples of the mc run")
+    p = sub.add_parser("mc", help="doc/reports/mc500.md from the runs of make mc")
+    p.add_argument("--root", type=Path, default=Path("."))
+    p.add_argument("--samples", type=int, required=True, help="mismatch samples of the run")
     args = parser.parse_args(argv)
 
     if args.command == "fit":
@@ -41,6 +48,14 @@ def main(argv=None) -> int:
     if args.command == "size":
         from .sizer.__main__ import main as size
         return size(args.root.resolve(), args.i_ua, args.out, args.check)
+
+    if args.command == "mc":
+        from . import mc
+        return mc.main(args.root.resolve(), args.samples)
+
+    if args.command == "spread":
+        from . import spread
+        return spread.main(args.root.resolve(), args.samples)
 
     if args.command == "target":
         from . import target

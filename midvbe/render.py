@@ -42,22 +42,27 @@ def header(template: str) -> str:
 
 
 def rarray_sch(s: Sizing, template: str) -> str:
-    r1_p, r1_m = string_labels("R1P", "R1M", "r1n", s.n_r1)
+    r1_p, r1_m = array_labels("R1P", "R1M", "r1n", s.r1_series, s.r1_strings)
     r2_p, r2_m = string_labels("R2P", "R2M", "r2n", s.n_r2)
-    r2xl_p, r2xl_m = string_labels("TAP0", "R2XM", "r2xln", s.n_r2x_low)
-    r2xs_p, r2xs_m = string_labels("R2XP", "TAP0", "r2xsn", s.n_shunt)
+    r2xl_p, r2xl_m = string_labels("r2xf", "R2XM", "r2xln", s.n_r2x_low)
+    r2xf_p, r2xf_m = array_labels("TAP0", "r2xf", "r2xfn", s.fine_series, s.fine_strings)
+    r2xs_p, r2xs_m = array_labels("R2XP", "TAP0", "r2xsn", s.shunt_series, s.shunt_strings)
     # element k of R2XT runs from TAP(k+1) (R2XP for the top one) down to TAPk
     r2xt_p = f"R2XP,TAP[{s.n_tap - 1}..1]"
     r2xt_m = f"TAP[{s.n_tap - 1}..0]"
     return Template(template).substitute(
         w_um=f"{s.w_um:g}", l_um=f"{s.l_um:g}", res_model=s.res_model, res_sym=s.res_model,
-        n_r2x_low=s.n_r2x_low, n_tap=s.n_tap, n_shunt=s.n_shunt,
-        r1_hi=s.n_r1 - 1, r1_p=r1_p, r1_m=r1_m,
+        n_r2x_low=s.n_r2x_low, n_tap=s.n_tap,
+        r1_series=s.r1_series, r1_strings=s.r1_strings,
+        fine_series=s.fine_series, fine_strings=s.fine_strings,
+        shunt_series=s.shunt_series, shunt_strings=s.shunt_strings,
+        r1_hi=s.r1_series * s.r1_strings - 1, r1_p=r1_p, r1_m=r1_m,
         r2_hi=s.n_r2 - 1, r2_p=r2_p, r2_m=r2_m,
         r2xl_hi=s.n_r2x_low - 1, r2xl_p=r2xl_p, r2xl_m=r2xl_m,
+        r2xf_hi=s.fine_series * s.fine_strings - 1, r2xf_p=r2xf_p, r2xf_m=r2xf_m,
         r2xt_hi=s.n_tap - 1, r2xt_p=r2xt_p, r2xt_m=r2xt_m,
-        r2xs_hi=s.n_shunt - 1, r2xs_p=r2xs_p, r2xs_m=r2xs_m, tap_hi=s.n_tap - 1,
-        header=header("midvbe_rarray"))
+        r2xs_hi=s.shunt_series * s.shunt_strings - 1, r2xs_p=r2xs_p, r2xs_m=r2xs_m,
+        tap_hi=s.n_tap - 1, header=header("midvbe_rarray"))
 
 
 def pnp8_sch(s: Sizing, template: str) -> str:
@@ -163,11 +168,12 @@ def sizing_spice(s: Sizing) -> list[str]:
         f".param i_ua = {s.i_ua:g}",
         f".param n_pnp = {s.n_pnp}",
         f".param m1 = {s.m1}",
-        f".param n_r1 = {s.n_r1}",
+        f".param n_r1 = {s.r1_units:.10g}",
         f".param n_r2 = {s.n_r2}",
         f".param n_r2x_low = {s.n_r2x_low}",
+        f".param n_fine = {s.fine_units:.10g}",
         f".param n_tap = {s.n_tap}",
-        f".param n_shunt = {s.n_shunt}",
+        f".param n_shunt = {s.shunt_units:.10g}",
         f".param l_unit = {s.l_um:g}",
     ]
 
@@ -177,8 +183,10 @@ def sizing_tcl(s: Sizing) -> str:
     rows, cols, q1_rows, q1_cols = s.pnp_core
     values = {"i_ua": s.i_ua, "n_pnp": s.n_pnp, "m1": s.m1, "core_rows": rows, "core_cols": cols,
               "q1_rows": q1_rows, "q1_cols": q1_cols, "w_um": s.w_um, "l_um": s.l_um,
-              "res_model": s.res_model, "n_r1": s.n_r1, "n_r2": s.n_r2,
-              "n_r2x_low": s.n_r2x_low, "n_tap": s.n_tap, "n_shunt": s.n_shunt}
+              "res_model": s.res_model, "r1_series": s.r1_series, "r1_strings": s.r1_strings,
+              "n_r2": s.n_r2, "n_r2x_low": s.n_r2x_low, "fine_series": s.fine_series,
+              "fine_strings": s.fine_strings, "n_tap": s.n_tap, "shunt_series": s.shunt_series,
+              "shunt_strings": s.shunt_strings}
     lines = [f"# {HEADER}"] + [f"set sizing({k}) {v:g}" if isinstance(v, float)
                                else f"set sizing({k}) {v}" for k, v in values.items()]
     return "\n".join(lines) + "\n"

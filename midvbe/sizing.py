@@ -23,11 +23,15 @@ KEYS: dict[str, dict[str, tuple[type, float, float]]] = {
     "rarray": {
         "w_um": (float, 0.35, 5.73),
         "l_um": (float, 0.5, 500.0),
-        "n_r1": (int, 1, 200),
+        "r1_series": (int, 1, 200),
+        "r1_strings": (int, 1, 16),
         "n_r2": (int, 1, 2000),
         "n_r2x_low": (int, 1, 2000),
+        "fine_series": (int, 1, 64),
+        "fine_strings": (int, 2, 16),
         "n_tap": (int, 32, 32),
-        "n_shunt": (int, 1, 64),
+        "shunt_series": (int, 1, 64),
+        "shunt_strings": (int, 1, 16),
     },
     "mirror": {
         "w_um": (float, 0.42, 1000.0),
@@ -80,7 +84,7 @@ KEYS: dict[str, dict[str, tuple[type, float, float]]] = {
 }
 
 # Tables the sizer writes for the record; render and the layouts read none of them.
-RECORD = ("run", "planning", "predicted", "budget", "loop")
+RECORD = ("run", "trim", "predicted", "budget", "loop")
 
 
 class SizingError(Exception):
@@ -153,11 +157,15 @@ class Sizing:
     m1: int
     w_um: float
     l_um: float
-    n_r1: int
+    r1_series: int
+    r1_strings: int
     n_r2: int
     n_r2x_low: int
+    fine_series: int
+    fine_strings: int
     n_tap: int
-    n_shunt: int
+    shunt_series: int
+    shunt_strings: int
     mirror: Mirror
     amp: Amp
     amp_bias: AmpBias
@@ -183,24 +191,40 @@ class Sizing:
         rows, cols = self.pnp_grid
         return rows * cols - (1 + self.n_pnp) * self.m1 - 2
 
+    # R1, the fine section of R2' and its shunt are strings of units in parallel; their values,
+    # in units, are series / strings
+    @property
+    def r1_units(self) -> float:
+        return self.r1_series / self.r1_strings
+
+    @property
+    def fine_units(self) -> float:
+        return self.fine_series / self.fine_strings
+
+    @property
+    def shunt_units(self) -> float:
+        return self.shunt_series / self.shunt_strings
+
     @property
     def groups(self) -> dict[str, int]:
         """Units of each placed group of midvbe_rarray, in the order the layout names them."""
-        return {"R1": self.n_r1, "R2": self.n_r2, "R2XL": self.n_r2x_low,
-                "R2XT": self.n_tap, "R2XS": self.n_shunt}
+        return {"R1": self.r1_series * self.r1_strings, "R2": self.n_r2, "R2XL": self.n_r2x_low,
+                "R2XF": self.fine_series * self.fine_strings, "R2XT": self.n_tap,
+                "R2XS": self.shunt_series * self.shunt_strings}
 
     @property
     def section_units(self) -> float:
-        """Resistance of the tapped section of R2' in units: n_tap in parallel with n_shunt."""
-        return self.n_tap * self.n_shunt / (self.n_tap + self.n_shunt)
+        """Resistance of the tapped section of R2' in units: n_tap in parallel with the shunt."""
+        return self.n_tap * self.shunt_units / (self.n_tap + self.shunt_units)
 
     def r2x_units(self, code: int | None = None) -> float:
         """R2' in units, from its foot to tap `code`, or end to end when code is None."""
+        low = self.n_r2x_low + self.fine_units
         if code is None:
-            return self.n_r2x_low + self.section_units
+            return low + self.section_units
         if not 0 <= code < self.n_tap:
             raise ValueError(f"code {code} outside 0..{self.n_tap - 1}")
-        return self.n_r2x_low + self.section_units * code / self.n_tap
+        return low + self.section_units * code / self.n_tap
 
 
 def _value(path: Path, section: str, key: str, table: dict, kind: type, lo: float, hi: float):
@@ -253,9 +277,7 @@ def load(path: str | Path = "design/sizing.toml") -> Sizing:
     if abs(l_um * 100 - round(l_um * 100)) > 1e-9:
         raise SizingError(f"{path}: [rarray] l_um: {l_um!r} is off the 0.01 um grid")
     return Sizing(i_ua=got["bias.i_ua"], n_pnp=got["pnp.n"], m1=m1, w_um=w, l_um=l_um,
-                  n_r1=got["rarray.n_r1"], n_r2=got["rarray.n_r2"],
-                  n_r2x_low=got["rarray.n_r2x_low"], n_tap=got["rarray.n_tap"],
-                  n_shunt=got["rarray.n_shunt"],
+                  **{k: got[f"rarray.{k}"] for k in KEYS["rarray"] if k not in ("w_um", "l_um")},
                   mirror=Mirror(**{k: got[f"mirror.{k}"] for k in KEYS["mirror"]}),
                   amp=Amp(**{k: got[f"amp.{k}"] for k in KEYS["amp"]}),
                   amp_bias=AmpBias(**{k: got[f"amp_bias.{k}"] for k in KEYS["amp_bias"]}))

@@ -78,9 +78,10 @@ def xhigh_po_unit_ohm(w_um: float, l_um: float) -> float:
 def test_rratio_against_counts_and_card(root, tmp_path):
     s = load(root / "design/sizing.toml")
     f = run_bench(root, tmp_path, "rratio", ["midvbe_rarray"])
-    assert f["r1_kohm"] == pytest.approx(s.n_r1 * xhigh_po_unit_ohm(s.w_um, s.l_um) / 1e3, rel=2e-3)
-    expect = {"r2_r1": s.n_r2 / s.n_r1, "r2x_r1": s.r2x_units() / s.n_r1,
-              "r2x16_r1": s.r2x_units(16) / s.n_r1}
+    assert f["r1_kohm"] == pytest.approx(s.r1_units * xhigh_po_unit_ohm(s.w_um, s.l_um) / 1e3,
+                                         rel=2e-3)
+    expect = {"r2_r1": s.n_r2 / s.r1_units, "r2x_r1": s.r2x_units() / s.r1_units,
+              "r2x16_r1": s.r2x_units(16) / s.r1_units}
     for name, ratio in expect.items():
         assert f[name] == pytest.approx(ratio, rel=5e-3), name
         assert f[f"{name}_err_pct"] == pytest.approx((f[name] / ratio - 1) * 100, abs=1e-4), name

@@ -81,12 +81,16 @@ def rarray_checks(netlist: str, sizing_file):
         assert model == f"sky130_fd_pr__{s.res_model}", name
         assert re.search(rf"\bL={s.l_um:g}\b", rest), f"{name}: not the unit length"
         assert pins[2] == "VSS", f"{name}: body off VSS"
-    # every string runs between its ports: each inner node has exactly two units on it
+    # every string runs between its ports: each inner node has exactly two units on it, and
+    # each end of a group has one unit a string
     ends = Counter(p for _, pins, _, _ in found for p in pins[:2] if p != "VSS")
     taps = [f"TAP{k}" for k in range(s.n_tap)]
-    for port in ("R1P", "R1M", "R2P", "R2M", "R2XM", *taps[1:]):
-        assert ends[port] == (1 if port in ("R1P", "R1M", "R2P", "R2M", "R2XM") else 2), port
-    assert ends["TAP0"] == 3 and ends["R2XP"] == 2  # low string, tapped section and shunt meet
+    want = {"R1P": s.r1_strings, "R1M": s.r1_strings, "R2P": 1, "R2M": 1, "R2XM": 1,
+            "r2xf": 1 + s.fine_strings, "TAP0": 1 + s.fine_strings + s.shunt_strings,
+            "R2XP": 1 + s.shunt_strings, **{tap: 2 for tap in taps[1:]}}
+    for net, count in ends.items():
+        assert count == want.get(net, 2), net
+    assert set(want) <= set(ends)
     # tap k is at the foot of unit k of the tapped section
     for name, pins, _, _ in found:
         m = re.fullmatch(r"XR2XT\[(\d+)\]", name)
@@ -117,7 +121,10 @@ def test_a_wrong_count_is_seen(root, project_copy, tmp_path):
 # ---- the drawn schematics against the typed-out ones -----------------------------------------
 
 # midvbe_bgr and every cell below it, as netlisted from the schematics that midvbe/cells.py typed
-# out before the cells were drawn, at the project's sizing and at `size --i-ua 1`
+# out before the cells were drawn, at the project's sizing and at `size --i-ua 1`. midvbe_rarray
+# has since been drawn with R1 and parts of R2' as parallel strings, so it is held to its sizing
+# by rarray_checks instead.
+REDRAWN = ("midvbe_rarray",)
 FIXTURES = {"design/sizing.toml":           "tests/cases/netlists/midvbe_bgr_design.spice",
             "tests/cases/sizing_i1p0.toml": "tests/cases/netlists/midvbe_bgr_i1p0.spice"}
 
@@ -159,6 +166,20 @@ def same_circuit(found: str, fixture: str) -> None:
         assert len(got[cell][1]) == len(lines), f"{cell}: an element repeated"
 
 
+def without(text: str, cells_left_out) -> str:
+    """The netlist without the .subckt blocks of the cells named."""
+    kept, skip = [], False
+    for line in text.splitlines(keepends=True):
+        words = line.split()
+        if words[:1] == [".subckt"] and words[1] in cells_left_out:
+            skip = True
+        if not skip:
+            kept.append(line)
+        if skip and words[:1] == [".ends"]:
+            skip = False
+    return "".join(kept)
+
+
 def element_order(text: str) -> dict[str, list[str]]:
     order, name = {}, None
     for line in text.splitlines():
@@ -184,9 +205,11 @@ def test_drawn_cells_give_the_typed_out_circuits(root, project_copy, tmp_path, s
     netlist = xschem_netlist(project_copy / "xschem/midvbe_bgr.sch", tmp_path / "net",
                              tmp_path / "home")
     fixture = (root / FIXTURES[sizing]).read_text()
-    same_circuit(netlist, fixture)
+    same_circuit(without(netlist, REDRAWN), without(fixture, REDRAWN))
     got, want = element_order(netlist), element_order(fixture)
     assert list(got) == list(want)
+    for cell in REDRAWN:
+        del got[cell], want[cell]
     assert got["midvbe_bgr"][-1] == "xtrim"
     for cell in want:
         if cell != "midvbe_trimsel":

@@ -85,7 +85,7 @@ def test_branch_current_follows_the_res_corner(fit):
 # ---- the sizer's own limits, just inside and just past ------------------------------------------
 
 def trim_of(low, high, need_low=1.19, need_high=1.25):
-    return trim.Trim(26, 10, low, high, need_low, need_high, 0.35)
+    return trim.Trim(26, trim.Stack(1, 2), trim.Stack(10, 1), low, high, need_low, need_high, 0.35)
 
 
 def design(iq, pm=65.0, low=1.18, high=1.26):
@@ -121,13 +121,128 @@ def test_trim_covers_both_targets_with_spread(fit):
     core_ = model.Core(fit, 8, 4, 3)
     k = -core_.parts_at(27.0)[2] / core_.parts_at(27.0)[3]
     targets = [1.234, 1.213]
-    got = trim.lay_out_trim(core_, k, targets, 3, 30)
+    got = trim.lay_out_trim(core_, k, targets, trim.Stack(6, 2), 30)
     band = (trim.PLANNING_SPREAD_PCT + trim.RANGE_MARGIN_PCT) / 100
     assert got.low_v <= 1.213 * (1 - band) and got.high_v >= 1.234 * (1 + band)
-    assert trim.drawable(3, 30, got.n_low, 32, got.n_shunt)
-    # a spread the 64 shunt units cannot reach
+    assert trim.drawable(12, 30, got.n_low, got.fine.units, 32, got.shunt.units)
+    # a spread that no shunt of up to 64 units reaches
+    wide = trim.Spread(30.0, 30.0, 0.25, "a case")
     with pytest.raises(SizerError, match="covers"):
-        trim.lay_out_trim(core_, k, targets, 3, 30, spread_pct=60.0)
+        trim.lay_out_trim(core_, k, targets, trim.Stack(6, 2), 30, wide)
+
+
+def spread_of(pct):
+    return trim.Spread(pct, pct, trim.RANGE_MARGIN_PCT, "a case")
+
+
+def test_the_finest_step_that_covers(fit):
+    """The step is the finest that covers the range: every finer shunt spans less than the range
+    needs, or so little more that no low string and fine section (an eighth of a unit apart at
+    most, a quarter where the row's parity rules some out) can place it."""
+    core_ = model.Core(fit, 8, 8, 3)
+    k = -core_.parts_at(27.0)[2] / core_.parts_at(27.0)[3]
+    targets = [1.236, 1.215]
+    got = trim.lay_out_trim(core_, k, targets, trim.Stack(6, 2), 30, spread_of(1.0))
+    finer = [s for s in trim.stacks() if s.value < got.shunt.value]
+    vbe, dv, _, _ = core_.parts_at(27.0)
+    for shunt in finer:
+        span = trim.section_units(shunt.value) * 31 / 32 / 3 * dv
+        assert (span - (got.need_high_v - got.need_low_v)) / dv * 3 < 0.25, shunt
+    assert got.covers
+
+
+@pytest.mark.parametrize("pct", [0.5, 0.9, 1.1, 1.5])
+def test_step_at_or_under_the_cap_where_the_spread_allows(fit, pct):
+    """A spread whose range fits 31 steps of 0.15 % gets a step at or under it; a wider one
+    keeps the range and reports the step's TC cost, LSB / 2 over 300.15 K."""
+    core_ = model.Core(fit, 8, 8, 3)
+    k = -core_.parts_at(27.0)[2] / core_.parts_at(27.0)[3]
+    targets = [1.236, 1.215]
+    got = trim.lay_out_trim(core_, k, targets, trim.Stack(6, 2), 30, spread_of(pct))
+    vref16 = core_.parts_at(27.0)[0] + k * core_.parts_at(27.0)[1]
+    # room for the placement: a quarter unit of R2' over R1's three
+    room = 0.25 / 3 * core_.parts_at(27.0)[1] / vref16 * 100
+    fits = (got.need_high_v - got.need_low_v) / vref16 * 100 <= 31 * trim.STEP_MAX_PCT - room
+    assert got.covers
+    if fits:
+        assert got.lsb_pct <= trim.STEP_MAX_PCT
+    assert got.step_tc_ppm == pytest.approx(got.lsb_pct / 200 / 300.15 * 1e6, rel=1e-12)
+    print(f"spread {pct} %: step {got.lsb_pct:.4f} %, {got.step_tc_ppm:.2f} ppm/C")
+
+
+def test_step_tc_cost_by_hand():
+    """Half of a 0.35 % step at 27 C is a PTAT error of 0.175 %: 0.00175 / 300.15 K is 5.83
+    ppm/C of box TC; 0.15 % costs 2.50 ppm/C."""
+    assert trim_of(1.18, 1.26).step_tc_ppm == pytest.approx(5.8304, abs=1e-4)
+    t = trim_of(1.18, 1.26)
+    t.lsb_pct = 0.15
+    assert t.step_tc_ppm == pytest.approx(2.4988, abs=1e-4)
+
+
+@pytest.mark.parametrize("pct", [1.0, 1.2])
+def test_the_spread_needs_both_sides(pct):
+    """A part pct % over tt needs code 0 under the lower target by that much; a part under tt,
+    code 31 over the upper one."""
+    low, high = trim.needed([1.2, 1.22], trim.Spread(pct, 0.0, 0.0, "a case"))
+    assert low == pytest.approx(1.2) and high == pytest.approx(1.22 / (1 - pct / 100))
+    low, high = trim.needed([1.22, 1.2], trim.Spread(0.0, pct, 0.0, "a case"))
+    assert low == pytest.approx(1.2 / (1 + pct / 100)) and high == pytest.approx(1.22)
+
+
+@pytest.mark.parametrize("value, stack", [(3, (6, 2)), (2, (6, 3)), (4, (8, 2)), (1.5, (6, 4)),
+                                          (12, (12, 1)), (13, (13, 1))])
+def test_r1_from_at_least_twelve_units(value, stack):
+    got = trim.r1_stack(value)
+    assert (got.series, got.strings) == stack
+    assert got.value == value and got.units >= trim.R1_LEAST_UNITS
+
+
+def test_r1_that_no_stack_draws_fails():
+    with pytest.raises(SizerError, match="R1"):
+        trim.r1_stack(0.3)
+
+
+@pytest.fixture(scope="module")
+def corner_list(request):
+    return core.corners(request.config.rootpath)
+
+
+@pytest.mark.parametrize("i_ua", [1.25, 1.5, 1.75, 2.0, 2.25, 2.5, 2.75, 3.0])
+def test_strings_across_the_current_range(fit, corner_list, i_ua):
+    """R1, R2 and R2' for every branch current of the range (the loop, with its supply cap,
+    is sized apart): R1 from twelve units or more, a drawable row, the range covered."""
+    d = core.size_at(fit, 8, corner_list, i_ua, None, loop=False)
+    assert d.i_ua == pytest.approx(i_ua, rel=0.06)
+    assert d.r1.units >= trim.R1_LEAST_UNITS
+    assert trim.drawable(d.r1.units, d.n_r2, d.trim.n_low, d.trim.fine.units, 32,
+                         d.trim.shunt.units)
+    assert d.trim.covers
+
+
+@pytest.mark.parametrize("i_ua", [1.24, 3.01])
+def test_a_current_outside_the_range_names_it(fit, corner_list, i_ua):
+    with pytest.raises(SizerError, match="outside the sizer's range of 1.25 to 3 uA"):
+        core.size_at(fit, 8, corner_list, i_ua, None, loop=False)
+
+
+def test_measured_spread_or_the_planning_one(root, tmp_path):
+    assert trim.load_spread(tmp_path) == trim.PLANNING
+    got = trim.load_spread(root)
+    data = tomllib.loads((root / "design/trim_spread.toml").read_text())
+    assert (got.low_pct, got.high_pct) == (data["spread"]["low_pct"], data["spread"]["high_pct"])
+    assert data["run"]["commit"] in got.source
+    (tmp_path / "design").mkdir()
+    (tmp_path / "design/trim_spread.toml").write_text("[run]\ncommand = 'x'\n")
+    with pytest.raises(SizerError, match="trim_spread.toml"):
+        trim.load_spread(tmp_path)
+
+
+def test_predicted_spread_against_the_measured_one(predicted, root):
+    """The sizer's sigma of VREF at code 16 against the mismatch samples' (a second
+    simulation), near enough to catch a term twice or half its size."""
+    measured = tomllib.loads((root / "design/trim_spread.toml").read_text())["spread"]
+    assert predicted["trim"]["predicted_sigma_pct"] == pytest.approx(measured["sigma_pct"],
+                                                                      rel=0.25)
 
 
 @pytest.mark.parametrize("counts, ok", [
@@ -331,10 +446,11 @@ def test_trimmed_tc_against_a_40_draw_pnp_run(root, tmp_path, fit, predicted):
     assert len(simulated) == 40 and len(set(simulated)) == 40
 
     pnp = card.pnp(fit.device)
-    core = model.Core(fit, 8, s.m1, s.n_r1)
-    trim_now = trim.Trim(s.n_r2x_low, s.n_shunt, 0, 0, 0, 0, 0)
+    core = model.Core(fit, 8, s.m1, s.r1_units)
+    trim_now = trim.Trim(s.n_r2x_low, trim.Stack(s.fine_series, s.fine_strings),
+                         trim.Stack(s.shunt_series, s.shunt_strings), 0, 0, 0, 0, 0)
     modelled = np.concatenate([trim.trimmed_tc(
-        core, s.n_r1, trim_now, target, s.m1, pnp["mm_is_sigma"], pnp["xti"], pnp["nf"],
+        core, s.r1_units, trim_now, target, s.m1, pnp["mm_is_sigma"], pnp["xti"], pnp["nf"],
         vos_mv=0.0, mirror_pct=0.0, quantise=False, seed=SEED + r) for r in range(25)])
     print(f"trimmed TC, 40 draws in ngspice: mean {simulated.mean():.2f}, sigma"
           f" {simulated.std(ddof=1):.2f}, worst {simulated.max():.2f} ppm/C; sizer: mean"
@@ -354,12 +470,12 @@ def test_mirror_ratio_against_the_mirror_cell(root, tmp_path, fit, predicted):
     pgate set by a behavioural source so that M2 carries the branch current (a second
     simulation)."""
     s = load(root / "design/sizing.toml")
-    core_ = core.core_of(fit, s.m1, s.n_r1)
+    core_ = core.core_of(fit, s.m1, s.r1_units)
     vt = 8.617333262e-5 * 300.15
     va = float(core_._at("vbe_plain", 0, 27.0)) - fit.eta * vt * math.log(s.m1)
-    k_top = trim.r2x_units(s.n_r2x_low, s.n_shunt, 32) / s.n_r1
+    k_top = s.r2x_units() / s.r1_units
     vtop = float(core_.functions(k_top)[0](27.0))
-    vr = float(core_.functions(s.n_r2 / s.n_r1, "ptat")[0](27.0))
+    vr = float(core_.functions(s.n_r2 / s.r1_units, "ptat")[0](27.0))
     xschem_netlist(root / "xschem/midvbe_mirror.sch", tmp_path / "net", tmp_path / "home")
     deck = "\n".join([
         "* midvbe_mirror's legs at the core's drain voltages",

@@ -16,11 +16,15 @@ m1 = 4
 [rarray]
 w_um = 1.41
 l_um = 9.1
-n_r1 = 2
+r1_series = 4
+r1_strings = 2
 n_r2 = 20
 n_r2x_low = 19
+fine_series = 3
+fine_strings = 4
 n_tap = 32
-n_shunt = 2
+shunt_series = 5
+shunt_strings = 2
 [mirror]
 w_um = 30.0
 l_um = 10.0
@@ -77,18 +81,22 @@ def sizing(tmp_path, text):
 
 def test_project_sizing_reads(root):
     s = load(root / "design/sizing.toml")
-    assert s.groups == {"R1": s.n_r1, "R2": s.n_r2, "R2XL": s.n_r2x_low, "R2XT": 32,
-                        "R2XS": s.n_shunt}
+    assert s.groups == {"R1": s.r1_series * s.r1_strings, "R2": s.n_r2, "R2XL": s.n_r2x_low,
+                        "R2XF": s.fine_series * s.fine_strings, "R2XT": 32,
+                        "R2XS": s.shunt_series * s.shunt_strings}
     assert s.res_model.startswith("res_xhigh_po_")
 
 
 def test_good_case_reads(tmp_path):
     s = load(sizing(tmp_path, GOOD))
-    assert (s.n_r1, s.n_r2, s.w_um, s.res_model) == (2, 20, 1.41, "res_xhigh_po_1p41")
-    # 32 units in parallel with 2: 64/34 units; code 16 sits half way up the section
-    assert s.section_units == pytest.approx(64 / 34)
-    assert s.r2x_units(16) == pytest.approx(19 + 32 / 34)
-    assert s.r2x_units() == pytest.approx(19 + 64 / 34)
+    assert (s.r1_units, s.n_r2, s.w_um, s.res_model) == (2, 20, 1.41, "res_xhigh_po_1p41")
+    assert s.groups == {"R1": 8, "R2": 20, "R2XL": 19, "R2XF": 12, "R2XT": 32, "R2XS": 10}
+    # the fine section: 4 strings of 3, 0.75 units; 32 units in parallel with 2 strings of 5,
+    # 2.5 units: 80/34.5 units; code 16 sits half way up the section
+    assert s.fine_units == 0.75 and s.shunt_units == 2.5
+    assert s.section_units == pytest.approx(80 / 34.5)
+    assert s.r2x_units(16) == pytest.approx(19.75 + 40 / 34.5)
+    assert s.r2x_units() == pytest.approx(19.75 + 80 / 34.5)
     with pytest.raises(ValueError):
         s.r2x_units(32)
 
@@ -97,10 +105,13 @@ def test_good_case_reads(tmp_path):
     (None, "no such file"),
     (GOOD.replace("n_r2 = 20\n", ""), "[rarray] n_r2: missing"),
     (GOOD.replace("[pnp]\nn = 8\nm1 = 4\n", ""), "[pnp] missing"),
-    (GOOD.replace("n_r1 = 2", 'n_r1 = "two"'), "[rarray] n_r1: 'two' is not a number"),
-    (GOOD.replace("n_r1 = 2", "n_r1 = 2.5"), "[rarray] n_r1: 2.5 is not a whole number"),
-    (GOOD.replace("n_r1 = 2", "n_r1 = true"), "[rarray] n_r1: True is not a number"),
-    (GOOD.replace("n_r1 = 2", "n_r1 = 0"), "[rarray] n_r1: 0 outside 1 .. 200"),
+    (GOOD.replace("r1_series = 4", 'r1_series = "two"'), "[rarray] r1_series: 'two' is not a number"),
+    (GOOD.replace("r1_series = 4", "r1_series = 2.5"), "[rarray] r1_series: 2.5 is not a whole number"),
+    (GOOD.replace("r1_series = 4", "r1_series = true"), "[rarray] r1_series: True is not a number"),
+    (GOOD.replace("r1_series = 4", "r1_series = 0"), "[rarray] r1_series: 0 outside 1 .. 200"),
+    (GOOD.replace("fine_strings = 4", "fine_strings = 1"), "[rarray] fine_strings: 1 outside 2 .. 16"),
+    (GOOD.replace("n_shunt", "n_shunt").replace("shunt_strings = 2\n", ""), "[rarray] shunt_strings: missing"),
+    (GOOD.replace("n_tap = 32", "n_tap = 32\nn_shunt = 10"), "[rarray] unknown key n_shunt"),
     (GOOD.replace("n_tap = 32", "n_tap = 31"), "[rarray] n_tap: 31 outside 32 .. 32"),
     (GOOD.replace("w_um = 1.41", "w_um = 1.4"), "not a width of the kit's res_xhigh_po"),
     (GOOD.replace("l_um = 9.1", "l_um = 9.105"), "off the 0.01 um grid"),
@@ -109,7 +120,7 @@ def test_good_case_reads(tmp_path):
     (GOOD.replace("m1 = 4", "m1 = 3"), "[pnp] m1: 3 units of Q1; midvbe_pnp8 is drawn for 1, 2, 4, 8 only"),
     (GOOD.replace("m1 = 4", "m1 = 6"), "[pnp] m1: 6 units of Q1"),
     (GOOD + "[extra]\nx = 1\n", "unknown section [extra]"),
-    (GOOD.replace("n_r1 = 2", "n_r1 = = 2"), "not TOML"),
+    (GOOD.replace("r1_series = 4", "r1_series = = 4"), "not TOML"),
     (GOOD.replace("bleed_series = 3\n", ""), "[amp] bleed_series: missing"),
     (GOOD.replace("r_strings = 3", "r_strings = 0"), "[mirror] r_strings: 0 outside 1 .. 32"),
     (GOOD.replace("tail_units = 4.0", "tail_units = 'five'"), "[amp_bias] tail_units: 'five' is not a number"),
@@ -139,11 +150,14 @@ def test_committed_renders_are_current(root):
 # Each key's range, just inside and just past both ends: (key, least, greatest, step past).
 LIMITS = [
     ("i_ua", 0.05, 50.0, 0.01), ("n", 8, 8, 1), ("m1", 1, 8, 1),
-    ("l_um", 0.5, 500.0, 0.01), ("n_r1", 1, 200, 1), ("n_r2", 1, 2000, 1),
-    ("n_r2x_low", 1, 2000, 1), ("n_tap", 32, 32, 1), ("n_shunt", 1, 64, 1),
+    ("l_um", 0.5, 500.0, 0.01), ("r1_series", 1, 200, 1), ("r1_strings", 1, 16, 1),
+    ("n_r2", 1, 2000, 1), ("n_r2x_low", 1, 2000, 1), ("fine_series", 1, 64, 1),
+    ("fine_strings", 2, 16, 1), ("n_tap", 32, 32, 1), ("shunt_series", 1, 64, 1),
+    ("shunt_strings", 1, 16, 1),
 ]
-DEFAULTS = {"i_ua": "2.0", "n": "8", "m1": "4", "l_um": "9.1", "n_r1": "2", "n_r2": "20",
-            "n_r2x_low": "19", "n_tap": "32", "n_shunt": "2"}
+DEFAULTS = {"i_ua": "2.0", "n": "8", "m1": "4", "l_um": "9.1", "r1_series": "4",
+            "r1_strings": "2", "n_r2": "20", "n_r2x_low": "19", "fine_series": "3",
+            "fine_strings": "4", "n_tap": "32", "shunt_series": "5", "shunt_strings": "2"}
 
 
 def with_value(key, value):

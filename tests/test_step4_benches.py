@@ -263,7 +263,10 @@ def test_startup_missing_reference_fails(tmp_path):
 
 
 def test_startup_reference_is_the_trim_target():
-    assert startup.reference_v() == pytest.approx(1.236556, abs=1e-6)
+    text = (ROOT / "design/trim_target.spice").read_text()
+    target = float(re.search(r"(?m)^\.param vref_target\s*=\s*(\S+)$", text)[1])
+    assert 1.1 < target < 1.3
+    assert startup.reference_v() == target
 
 
 # ---- loop.py ----------------------------------------------------------------------------------

@@ -1,20 +1,31 @@
-# Connectivity and track assignment of midvbe_rarray, in columns and lanes (no Magic commands).
-#
-# A column is a place along the row: 0 and N+1 hold the dummies, 1..N the units in the order of
-# interleave. Every unit has two heads, side t (top) and b (bottom). A lane is a horizontal metal2
-# track on one side of the row, lane 0 nearest the units.
+# ----------------------------------------------------------------------------------------------
+# layout/lib/rarray_route.tcl: columns, heads and lanes of midvbe_rarray
+# ----------------------------------------------------------------------------------------------
+# Plain Tcl, no Magic commands. A column is a place along the row: 0 and N+1 hold the dummies,
+# 1..N the units in the order of interleave. Every unit has two heads, side t (top) and b
+# (bottom). A lane is a horizontal metal2 track on one side of the row, lane 0 nearest the units.
 
-# rarray_heads ORDER CHAINS
-#   ORDER:  group name of columns 1..N (interleave's result).
-#   CHAINS: {GROUP LEFT RIGHT INNER ...}: each group is one series string through its units in
-#           column order; LEFT is the net at the free head of its leftmost unit, RIGHT at the free
-#           head of its rightmost unit; node j (j = 1..n-1, between its units j-1 and j) is named
-#           INNER$j, or GROUP_n$j when INNER is empty.
-# The leftmost unit's free head is on side t; the series links then alternate b, t, b, ... so that
-# no link has to pass the resistor body. Returns a dict {COLUMN SIDE} -> net.
+# ---------------------------------------------------------------- heads
+# rarray_heads ORDER CHAINS returns a dict {COLUMN SIDE} -> net. ORDER names the group of each of
+# columns 1..N. CHAINS holds {GROUP LEFT RIGHT INNER STRINGS ...}: the group's units form STRINGS
+# parallel series strings from LEFT to RIGHT, string j taking the group's columns j, j+S, j+2S ...
+# (S = STRINGS), so that every string spreads along the row as its group does. A string runs in
+# column order with LEFT at the free head of its leftmost unit. Its inner node k, between its
+# units k-1 and k, is INNER$k for a group of one string and INNER${j}_$k for string j of several.
+# An empty INNER stands for GROUP_n.
+#
+# A single string of a group is off the row's centre. In the palindromic row string j is the
+# mirror image of string S-1-j, so the parallel pair still cancels a linear gradient to first
+# order.
+#
+# The leftmost unit of every string has its free head on side t and the links then alternate
+# b, t, b ... along the string, so that no link has to pass the resistor body.
 proc rarray_heads {order chains} {
+    if {[llength $chains] % 5} {
+        error "rarray_heads: expected GROUP LEFT RIGHT INNER STRINGS entries, got \"$chains\""
+    }
     set heads [dict create]
-    foreach {group left right inner} $chains {
+    foreach {group left right inner strings} $chains {
         set cols {}
         set col 0
         foreach g $order {
@@ -23,14 +34,24 @@ proc rarray_heads {order chains} {
         }
         set n [llength $cols]
         if {$n == 0} {error "rarray_heads: group $group has no unit in the row"}
+        if {![regexp {^[1-9][0-9]*$} $strings] || $n % $strings} {
+            error "rarray_heads: the $n units of group $group do not split into \"$strings\"\
+                strings of equal length"
+        }
         if {$inner eq ""} {set inner ${group}_n}
-        # side of node j: t for even j, b for odd j; node 0 is LEFT, node n is RIGHT
-        for {set j 0} {$j <= $n} {incr j} {
-            set net [expr {$j == 0 ? $left : ($j == $n ? $right : "$inner$j")}]
-            set side [expr {$j % 2 ? "b" : "t"}]
-            # node j is the head of unit j-1 (its far end) and of unit j (its near end)
-            if {$j > 0} {dict set heads [list [lindex $cols [expr {$j - 1}]] $side] $net}
-            if {$j < $n} {dict set heads [list [lindex $cols $j] $side] $net}
+        set length [expr {$n / $strings}]
+
+        for {set j 0} {$j < $strings} {incr j} {
+            set units {}
+            for {set k $j} {$k < $n} {incr k $strings} {lappend units [lindex $cols $k]}
+            set prefix [expr {$strings > 1 ? "$inner${j}_" : $inner}]
+            # node k is the far head of unit k-1 and the near head of unit k, on t for even k
+            for {set k 0} {$k <= $length} {incr k} {
+                set net [expr {$k == 0 ? $left : ($k == $length ? $right : "$prefix$k")}]
+                set side [expr {$k % 2 ? "b" : "t"}]
+                if {$k > 0} {dict set heads [list [lindex $units [expr {$k - 1}]] $side] $net}
+                if {$k < $length} {dict set heads [list [lindex $units $k] $side] $net}
+            }
         }
     }
     set missing [expr {[llength $order] * 2 - [dict size $heads]}]
@@ -38,6 +59,7 @@ proc rarray_heads {order chains} {
     return $heads
 }
 
+# ---------------------------------------------------------------- nets and lanes
 # rarray_nets HEADS NCOL -> dict net -> {cross CROSSCOL t {COLS} b {COLS}}
 # A net with heads on both sides gets its own column right of the right dummy (NCOL = N + 2, N + 3,
 # ...), where a vertical metal1 joins its two lanes; CROSSCOL is -1 for the others.

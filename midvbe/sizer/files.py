@@ -17,7 +17,7 @@ from . import BANNER, HEADER, N_EMITTER, TEMPS_C, SizerError
 from . import loop as lp
 from . import mirror as mr
 from .core import Design
-from .trim import MC_DRAWS, MC_SEED, N_TAP, PLANNING_SOURCE, PLANNING_SPREAD_PCT, RANGE_MARGIN_PCT
+from .trim import MC_DRAWS, MC_SEED, N_TAP, STEP_MAX_PCT
 
 
 def sizing_toml(d: Design, run: dict[str, str]) -> str:
@@ -29,15 +29,34 @@ def sizing_toml(d: Design, run: dict[str, str]) -> str:
                             ("date", json.dumps(run["date"]))])
     lines += _table("bias", [("i_ua", _n(d.i_ua))], "branch current at 27 C, eta V_T ln(n) / R1")
     lines += _table("pnp", [("n", str(N_EMITTER)), ("m1", str(d.m1))])
+    trim = d.trim
     lines += _table("rarray", [
         ("w_um", _n(d.fit.unit_w_um)), ("l_um", _n(d.fit.unit_l_um)),
-        ("n_r1", str(d.n_r1)), ("n_r2", str(d.n_r2)), ("n_r2x_low", str(d.trim.n_low)),
-        ("n_tap", str(N_TAP)), ("n_shunt", str(d.trim.n_shunt))])
+        ("r1_series", str(d.r1.series)), ("r1_strings", str(d.r1.strings)),
+        ("n_r2", str(d.n_r2)), ("n_r2x_low", str(trim.n_low)),
+        ("fine_series", str(trim.fine.series)), ("fine_strings", str(trim.fine.strings)),
+        ("n_tap", str(N_TAP)),
+        ("shunt_series", str(trim.shunt.series)), ("shunt_strings", str(trim.shunt.strings))],
+        "R1, the fine section and the shunt of R2': strings of *_series units, *_strings of them"
+        " in parallel")
     if d.loop:
         lines += loop_tables(d.loop)
-    lines += _table("planning", [
-        ("spread_pct", _n(PLANNING_SPREAD_PCT)), ("margin_pct", _n(RANGE_MARGIN_PCT)),
-        ("source", json.dumps(PLANNING_SOURCE))], "trim range: spread around each target")
+    spread = d.spread
+    rows = [("spread_low_pct", _n(spread.low_pct)), ("spread_high_pct", _n(spread.high_pct)),
+            ("margin_pct", _n(spread.margin_pct)), ("source", json.dumps(spread.source)),
+            ("need_low_v", _n(trim.need_low_v)), ("need_high_v", _n(trim.need_high_v)),
+            ("low_v", _n(trim.low_v)), ("high_v", _n(trim.high_v)),
+            ("range_pct", _n((trim.high_v - trim.low_v) / d.vref_v * 100)),
+            ("step_pct", _n(trim.lsb_pct)), ("step_max_pct", _n(STEP_MAX_PCT)),
+            ("step_tc_ppm", _n(trim.step_tc_ppm))]
+    rows += [(f"predicted_{name}", _n(value)) for name, value in d.untrimmed.items()]
+    lines += _table("trim", rows,
+                    "trim range: the spread of VREF at 27 C and code 16 about tt that the range"
+                    " covers around each target, with the margin (spread_*: the figures used,"
+                    " from source); the range's VREF at codes 0 and 31 against the need;"
+                    " step_tc_ppm: the box TC that half a step costs; predicted_*: the sizer's own"
+                    " spread, one sigma of each mismatch term and their sum, and the res"
+                    " corners' shift through the branch current")
     rows = [
         ("t0_c", _n(d.t0_c)), ("vref_v", _n(d.vref_v)), ("t0_ptat_c", _n(d.t0_ptat_c)),
         ("vr_ptat_v", _n(d.vr_ptat_v)), ("k", _n(d.k16)), ("k_ptat", _n(d.k_ptat)),
@@ -45,8 +64,6 @@ def sizing_toml(d: Design, run: dict[str, str]) -> str:
         ("t0_shift_c", _n(d.t0_c - 27.0)), ("t0_ptat_shift_c", _n(d.t0_ptat_c - 27.0)),
         ("untrimmed_tc_ppm", _n(d.untrimmed_tc_ppm)),
         ("target_v", _n(d.target_v)), ("target_tc_ppm", _n(d.target_tc_ppm)),
-        ("trim_low_v", _n(d.trim.low_v)), ("trim_high_v", _n(d.trim.high_v)),
-        ("trim_lsb_pct", _n(d.trim.lsb_pct)),
         ("silicon_t0_c", _n(d.silicon_t0_c)), ("silicon_target_v", _n(d.silicon_target_v)),
     ]
     rows += [(f"iq_ua_{name}", _n(v)) for name, v in d.iq_ua.items()]
@@ -176,7 +193,10 @@ def report(d: Design) -> None:
     print(f"m1 = {d.m1}, n = {N_EMITTER}, R1 = {d.n_r1} units, I = {d.i_ua:.4f} uA at 27 C")
     print(f"K for zero TC at 27 C = {d.k_star:.4f}; VR_PTAT: K = {d.k_ptat:.4f} ({d.n_r2} units),"
           f" T0 {d.t0_ptat_c:.2f} C, V_R {d.vr_ptat_v:.5f} V")
-    print(f"VREF at code 16: K = {d.k16:.4f} (R2' = {d.trim.n_low} + 32 || {d.trim.n_shunt} units),"
+    print(f"R1 = {d.r1.strings} strings of {d.r1.series} units; R2' = {d.trim.n_low} units, a fine"
+          f" section of {d.trim.fine.strings} strings of {d.trim.fine.series}, and 32 units shunted"
+          f" by {d.trim.shunt.strings} strings of {d.trim.shunt.series}")
+    print(f"VREF at code 16: K = {d.k16:.4f},"
           f" T0 {d.t0_c:.2f} C (rounding moves it {d.t0_c - 27:+.2f} C), {d.vref_v:.5f} V,"
           f" untrimmed {d.untrimmed_tc_ppm:.1f} ppm/C")
     print(f"mirror: M3 and M4 against M2 at 27 C, {(d.mirror[0][0] - 1) * 100:+.3f} % and"
@@ -184,8 +204,17 @@ def report(d: Design) -> None:
     print(f"trim target {d.target_v:.5f} V (box optimum {d.target_tc_ppm:.2f} ppm/C); silicon"
           f" target {d.silicon_target_v:.5f} V, silicon T0 at code 16 {d.silicon_t0_c:.1f} C"
           " (a prediction with the card's resistor TC)")
-    print(f"trim range {d.trim.low_v:.5f} to {d.trim.high_v:.5f} V, step {d.trim.lsb_pct:.3f} %;"
-          f" needed {d.trim.need_low_v:.5f} to {d.trim.need_high_v:.5f} V")
+    print(f"trim range {d.trim.low_v:.5f} to {d.trim.high_v:.5f} V, step {d.trim.lsb_pct:.4f} %"
+          f" (half a step costs {d.trim.step_tc_ppm:.2f} ppm/C); needed {d.trim.need_low_v:.5f} to"
+          f" {d.trim.need_high_v:.5f} V for a spread of -{d.spread.low_pct:.3f} to"
+          f" +{d.spread.high_pct:.3f} % and {d.spread.margin_pct:g} % of margin")
+    if d.untrimmed:
+        u = d.untrimmed
+        print(f"predicted spread at code 16: sigma {u['sigma_pct']:.3f} % of mismatch, res corners"
+              f" {u['corner_low_pct']:+.3f} to {u['corner_high_pct']:+.3f} %")
+    if d.trim.lsb_pct > STEP_MAX_PCT:
+        print(f"the range needs a step of {d.trim.lsb_pct:.4f} %, over {STEP_MAX_PCT} %: half a"
+              f" step costs {d.trim.step_tc_ppm:.2f} ppm/C of box TC")
     for name, v in d.iq_ua.items():
         print(f"supply current at {name} and 3.3 V: {v:.2f} uA (branches and op-amp)")
     worst, worst_ua = worst_supply(d.iq_ua)

@@ -10,11 +10,15 @@ m1 = 2
 [rarray]
 w_um = 0.69
 l_um = 12.5
-n_r1 = 4
+r1_series = 4
+r1_strings = 1
 n_r2 = 36
 n_r2x_low = 33
+fine_series = 2
+fine_strings = 3
 n_tap = 32
-n_shunt = 4
+shunt_series = 4
+shunt_strings = 1
 [mirror]
 w_um = 30.0
 l_um = 10.0

@@ -1,8 +1,9 @@
-* ideal_bgr.spice: midvbe_bgr of ideal elements for the trim and powerup benches
+* ideal_bgr.spice: midvbe_bgr of ideal elements for the trim, powerup and mc benches
 * ----------------------------------------------------------------------------------------------
 * The block is on while VDD is above on_at and PD is below half of VDD. The taps sit tap_lsb
-* apart from tap_base, and VREF follows the tap that T0..T4 select through r_switch and a pole of
-* time constant vref_tau. Each figure follows from the parameters that the test deck sets.
+* apart from tap_base, move by vref_slope a volt of VDD from 3.3 V and by vref_curve (T - 27 C)^2,
+* and VREF follows the tap that T0..T4 select through r_switch and a pole of time constant
+* vref_tau. Each figure follows from the parameters that the test deck sets.
 
 .subckt midvbe_bgr VDD VSS VREF VR_PTAT PD T0 T1 T2 T3 T4
 
@@ -47,7 +48,8 @@ vtap30 tap30 VSS dc {tap_base + 30 * tap_lsb}
 vtap31 tap31 VSS dc {tap_base + 31 * tap_lsb}
 
 * selected tap through the switch path
-bsel sel  VSS v = v(on) * ({tap_base} + {tap_lsb} * v(code))
+bsel sel  VSS v = v(on) * ({tap_base} + {tap_lsb} * v(code) + {vref_slope} * (v(VDD, VSS) - 3.3)
++                + {vref_curve} * (temper - 27) * (temper - 27))
 rsw  sel  VREF {r_switch}
 cref VREF VSS {vref_tau / r_switch}
 
@@ -57,7 +59,7 @@ bva   va VSS v = 0.63
 bvb   vb VSS v = 0.63
 btail tail VSS v = v(VDD, VSS) - {tail_vsd}
 rpg   pgate VSS 1meg
-rtop  vtop VSS 1meg
+btop  vtop VSS v = v(VDD, VSS)
 re4   e4 VSS 1meg
 xamp  VSS ideal_amp
 xmir  VSS ideal_mirror
