@@ -55,11 +55,13 @@ spread: install netlist
 	signoff sim signoff/bandgap.toml mc --schematic --samples $(SPREAD_SAMPLES) --out build/spread/samples
 	$(PY) -m midvbe spread --samples $(SPREAD_SAMPLES)
 
-# Monte Carlo of the trimmed block: mc and mctc over 500 samples, mc with its temperature sweep
-# at 2.4 V, then doc/reports/mc500.md and its picture. Not part of CI.
+# Monte Carlo of the trimmed block: mctc and mc over 500 samples, then doc/reports/mc500.md and
+# its picture. Not part of CI. mc runs apart because only it takes mc_sweep (its temperature
+# sweep at 2.4 V), and signoff refuses a parameter that a deck never uses.
 MC_SAMPLES := 500
 mc: install netlist rtl
-	signoff sim signoff/bandgap.toml mc mctc --schematic --samples $(MC_SAMPLES) --at mc_sweep=1 --out build/mc
+	signoff sim signoff/bandgap.toml mctc --schematic --samples $(MC_SAMPLES) --out build/mc/mctc
+	signoff sim signoff/bandgap.toml mc --schematic --samples $(MC_SAMPLES) --at mc_sweep=1 --out build/mc/mc
 	$(PY) -m midvbe mc --samples $(MC_SAMPLES)
 
 # The sizing's copies: every schematic and symbol in xschem/, and build/layout/sizing.tcl.

@@ -12,13 +12,14 @@ from pathlib import Path
 
 from . import spread, stats
 
-RUN = ("signoff sim signoff/bandgap.toml mc mctc --schematic --samples {samples} --at mc_sweep=1"
-       " --out build/mc")
-RUN_DIR = "build/mc/spec"
+RUN = ("signoff sim signoff/bandgap.toml mctc --schematic --samples {samples} --out build/mc/mctc"
+       " && signoff sim signoff/bandgap.toml mc --schematic --samples {samples} --at mc_sweep=1"
+       " --out build/mc/mc")
+RUN_DIRS = {"mctc": "build/mc/mctc/spec", "mc": "build/mc/mc/spec"}
 REPORT = "doc/reports/mc500.md"
 PICTURE = "doc/reports/mc500_tc.svg"
 # the folders that --at mc_sweep=1 gives the runs of each bench
-FOLDERS = {"mc": "tt_mc_sweep_1.0_vdd_2.4", "mctc": "tt_mc_sweep_1.0"}
+FOLDERS = {"mc": "tt_mc_sweep_1.0_vdd_2.4", "mctc": "tt"}
 TC_LIMIT_PPM = 30.0
 YIELD_LIMIT = 0.95
 CI_SAMPLES = 40
@@ -29,7 +30,7 @@ class ReportError(Exception):
     """A run that lacks a sample's figure, or a sizing that lacks a prediction."""
 
 
-def figures(run_dir: Path, samples: int) -> dict[str, list[float]]:
+def figures(root: Path, samples: int) -> dict[str, list[float]]:
     """Every sample's figures of the two benches, in sample order."""
     wanted = {"mc": ("in_window", "vref_err_pct", "vref_err_temp_pct", "vref16_v", "code"),
               "mctc": ("tc_trim_ppm", "code")}
@@ -37,8 +38,8 @@ def figures(run_dir: Path, samples: int) -> dict[str, list[float]]:
     try:
         for bench, names in wanted.items():
             for name in names:
-                out[f"{bench}.{name}"] = stats.samples(run_dir, bench, name, samples,
-                                                       FOLDERS[bench])
+                out[f"{bench}.{name}"] = stats.samples(root / RUN_DIRS[bench], bench, name,
+                                                       samples, FOLDERS[bench])
     except stats.StatsError as err:
         raise ReportError(str(err)) from None
     if out["mc.code"] != out["mctc.code"]:
@@ -187,7 +188,7 @@ def report(f: dict[str, list[float]], samples: int, run: dict[str, str], sizing:
 
 def main(root: Path, samples: int) -> int:
     try:
-        f = figures(root / RUN_DIR, samples)
+        f = figures(root, samples)
         sizing = tomllib.loads((root / "design/sizing.toml").read_text())
         if "predicted_sigma_pct" not in sizing.get("trim", {}):
             raise ReportError("design/sizing.toml: no [trim] predicted_sigma_pct")
