@@ -37,6 +37,18 @@ foreach sweep_code $sweep_codes
       option temp = $t
       op
     end
+
+* A point still that far from its neighbour, or off the string of R2', is solved once more from
+* a guess 3 % lower: one mismatch sample landed on VREF of 4.2 V at -40 C from both guesses
+* above, and on its own branch from this one.
+    let sweep_jump = abs(v(vref) - const.sweep_last)
+    let sweep_off = (v(vref) gt v(xdut.vtop)) or (v(vref) lt v(xdut.e4))
+    if sweep_off or (sweep_jump gt 0.02 and const.sweep_index lt 33)
+      alterparam guess_scale = 0.97
+      reset
+      option temp = $t
+      op
+    end
     if (v(vref) gt v(xdut.vtop)) or (v(vref) lt v(xdut.e4))
       echo Error: VREF at code $sweep_code and $t C is off the string of R2'
     end

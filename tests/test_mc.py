@@ -204,3 +204,59 @@ def test_a_garbled_spread_file_fails(tmp_path, text, says):
     (tmp_path / "trim_spread.toml").write_text(text)
     with pytest.raises(spread.SpreadError, match=says):
         spread.load(tmp_path / "trim_spread.toml")
+
+
+# ---- the Monte Carlo report ---------------------------------------------------------------------
+
+from midvbe import mc  # noqa: E402
+
+
+def write_mc(root, tc_ppm, flags, codes=None, mc_codes=None):
+    codes = codes or [20] * len(tc_ppm)
+    mc_codes = mc_codes or codes
+    for k, (tc_k, code) in enumerate(zip(tc_ppm, codes), start=1):
+        run = root / mc.RUN_DIRS["mctc"] / "mctc" / f"{mc.FOLDERS['mctc']}_sample_{k}"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(f"tc_trim_ppm = {tc_k!r}\ncode = {code}\n")
+    for k, (flag, code) in enumerate(zip(flags, mc_codes), start=1):
+        run = root / mc.RUN_DIRS["mc"] / "mc" / f"{mc.FOLDERS['mc']}_sample_{k}"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(
+            f"in_window = {flag}\nvref_err_pct = {0.1 * k}\nvref_err_temp_pct = {-0.2 * k}\n"
+            f"vref16_v = {1.2 + 0.001 * k}\ncode = {code}\n")
+
+
+def test_report_figures_by_hand(tmp_path):
+    """Three samples, the second out of the window and the worst TC: 2 of 3, Wilson interval
+    0.2077 to 0.9385 (z = 1.96); the TC of sample 2, 31.5 ppm/C, over the limit."""
+    write_mc(tmp_path, [20.0, 31.5, 25.0], [1, 0, 1])
+    f = mc.figures(tmp_path, 3)
+    sizing = {"trim": {"low_v": 1.19, "high_v": 1.25, "step_pct": 0.139,
+                       "predicted_sigma_pct": 0.255}}
+    measured = {"spread": {"sigma_pct": 0.27, "samples": 200},
+                "run": {"command": "x", "commit": "abc"}}
+    text = mc.report(f, 3, {"command": "y", "commit": "def", "date": "2026-12-26",
+                            "vref_target": 1.2374}, sizing, measured)
+    assert "2 of 3, 0.6667 (95 % interval 0.2077 to 0.9385)" in text
+    assert "31.50 ppm/C (sample 2)" in text
+    assert "| samples over 30 ppm/C | 1 |" in text
+    assert "-0.6000 %" in text                      # the worst of -0.2, -0.4, -0.6 %
+
+
+def test_report_refuses_a_missing_sample(tmp_path):
+    write_mc(tmp_path, [20.0, 21.0], [1, 1])
+    with pytest.raises(mc.ReportError, match="sample_3"):
+        mc.figures(tmp_path, 3)
+
+
+def test_report_refuses_samples_that_trim_apart(tmp_path):
+    """mc and mctc trim the same sample at 27 C and 3.3 V: another code is another sample."""
+    write_mc(tmp_path, [20.0, 21.0], [1, 1], codes=[20, 21], mc_codes=[20, 22])
+    with pytest.raises(mc.ReportError, match="sample 2 trims to another code"):
+        mc.figures(tmp_path, 2)
+
+
+def test_histogram_counts_every_sample():
+    svg = mc.histogram_svg([20.2, 20.7, 21.5, 29.9, 31.2], 30.0, "t")
+    assert svg.count("<rect x=") == 4                # bins 20, 21, 29 and 31
+    assert 'stroke="red"' in svg
