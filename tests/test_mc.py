@@ -32,7 +32,8 @@ def run_mc(tmp_path, vref_target, vdd=2.4, mc_sweep=0, **params) -> dict[str, fl
     body = re.sub(r"(?m)^\.include (\w+\.(inc|ctl))$",
                   lambda m: f".include {ROOT / 'benches' / m[1]}", body)
     params = {"on_at": 2.0, "tap_base": BASE, "tap_lsb": LSB, "r_switch": 50e3,
-              "vref_tau": 0.5e-6, "tail_vsd": 0.9, "vref_slope": 0.0, "vref_curve": 0.0} | params
+              "vref_tau": 0.5e-6, "tail_vsd": 0.9, "vref_slope": 0.0, "vref_curve": 0.0,
+              "off_cold": 0, "off_below": 0.99} | params
     head = [title, ".temp 27", f".param vdd={vdd!r}",
             *(f".param {name}={value!r}" for name, value in params.items()), f".include {IDEAL}"]
     deck = tmp_path / "mc.sp"
@@ -79,6 +80,19 @@ def test_sweep_keeps_the_worst_deviation_with_its_sign(tmp_path, curve):
     target = BASE + 18 * LSB
     got = run_mc(tmp_path, target, vref_curve=curve, mc_sweep=1)
     assert got["vref_err_temp_pct"] == pytest.approx(curve * 98 ** 2 / target * 100, rel=1e-6)
+
+
+def test_sweep_solves_a_point_off_the_string_from_a_lower_guess(tmp_path):
+    """At -40 C the block sits 3 V high from the guesses 1 and 1.03, as sample 254 of make mc
+    did, and on its own value from 0.97: the sweep reads the curve, not the stray point."""
+    target = BASE + 18 * LSB
+    got = run_mc(tmp_path, target, vref_curve=2e-6, mc_sweep=1, off_cold=1, off_below=0.99)
+    assert got["vref_err_temp_pct"] == pytest.approx(2e-6 * 98 ** 2 / target * 100, rel=1e-6)
+
+
+def test_sweep_off_the_string_from_every_guess_is_an_error(tmp_path):
+    with pytest.raises(AssertionError, match="off the string"):
+        run_mc(tmp_path, BASE + 18 * LSB, mc_sweep=1, off_cold=1, off_below=0.5)
 
 
 # ---- tc.py for mctc -----------------------------------------------------------------------------

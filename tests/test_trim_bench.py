@@ -239,7 +239,7 @@ def ideal_deck(bench, tmp_path, so_dir=None, **params) -> object:
     body = body.replace(".include bgr_nodeset.inc", f".include {ROOT / 'benches/bgr_nodeset.inc'}")
     body = body.replace("$ROOT/build/rtl/", f"{so_dir or ROOT / 'build/rtl'}/")
     body = body.replace("$ROOT/", f"{ROOT}/")
-    params = {"vref_slope": 0.0, "vref_curve": 0.0} | params
+    params = {"vref_slope": 0.0, "vref_curve": 0.0, "off_cold": 0, "off_below": 0.99} | params
     head = [title, ".temp 27", f".param vdd={params.pop('vdd', 3.3)!r}",
             *(f".param {name}={value!r}" for name, value in params.items()), f".include {IDEAL}"]
     deck = tmp_path / f"{bench}.sp"

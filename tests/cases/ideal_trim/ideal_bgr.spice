@@ -3,7 +3,9 @@
 * The block is on while VDD is above on_at and PD is below half of VDD. The taps sit tap_lsb
 * apart from tap_base, move by vref_slope a volt of VDD from 3.3 V and by vref_curve (T - 27 C)^2,
 * and VREF follows the tap that T0..T4 select through r_switch and a pole of time constant
-* vref_tau. Each figure follows from the parameters that the test deck sets.
+* vref_tau. With off_cold, VREF sits 3 V high at -40 C for every starting guess above off_below,
+* as a non-physical solution would. Each figure follows from the parameters that the test deck
+* sets.
 
 .subckt midvbe_bgr VDD VSS VREF VR_PTAT PD T0 T1 T2 T3 T4
 
@@ -49,7 +51,8 @@ vtap31 tap31 VSS dc {tap_base + 31 * tap_lsb}
 
 * selected tap through the switch path
 bsel sel  VSS v = v(on) * ({tap_base} + {tap_lsb} * v(code) + {vref_slope} * (v(VDD, VSS) - 3.3)
-+                + {vref_curve} * (temper - 27) * (temper - 27))
++                + {vref_curve} * (temper - 27) * (temper - 27)
++                + 3 * {off_cold} * (temper < -39) * ({guess_scale} > {off_below}))
 rsw  sel  VREF {r_switch}
 cref VREF VSS {vref_tau / r_switch}
 
