@@ -57,11 +57,13 @@ spread: install netlist
 
 # Monte Carlo of the trimmed block: mctc and mc over 500 samples, then doc/reports/mc500.md and
 # its picture. Not part of CI. mc runs apart because only it takes mc_sweep (its temperature
-# sweep at 2.4 V), and signoff refuses a parameter that a deck never uses.
+# sweep at 2.4 V), and signoff refuses a parameter that a deck never uses. signoff sim exits 1
+# when a row misses, which the report gives; a run that gave no value leaves its sample without
+# a figure, which `python -m midvbe mc` refuses, and any other exit stops make mc.
 MC_SAMPLES := 500
 mc: install netlist rtl
-	signoff sim signoff/bandgap.toml mctc --schematic --samples $(MC_SAMPLES) --out build/mc/mctc
-	signoff sim signoff/bandgap.toml mc --schematic --samples $(MC_SAMPLES) --at mc_sweep=1 --out build/mc/mc
+	signoff sim signoff/bandgap.toml mctc --schematic --samples $(MC_SAMPLES) --out build/mc/mctc || test $$? -eq 1
+	signoff sim signoff/bandgap.toml mc --schematic --samples $(MC_SAMPLES) --at mc_sweep=1 --out build/mc/mc || test $$? -eq 1
 	$(PY) -m midvbe mc --samples $(MC_SAMPLES)
 
 # The sizing's copies: every schematic and symbol in xschem/, and build/layout/sizing.tcl.

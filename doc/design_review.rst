@@ -40,7 +40,7 @@ reading (section 3) has one row below. A row is closed only when its test or run
      - high: a fault passes
      - range from the measured spread; the fault changes the drawn ratio only; a second entry fails sizer_vref_bgr
      - faults ratio_plus_10pct and ratio_plus_10pct_untrimmed caught; the faulted tc prints code 0
-     - untrimmed half closed on the schematic: ratio_plus_10pct_untrimmed caught by sizer_vref_bgr at +53.5 mV (section 4). ratio_plus_10pct not caught: the trim, whose range still comes from the planning spread, restores the ratio at codes 6 and 7 (22.9 to 25.7 ppm/C, section 6); open, with both layout halves (step 8)
+     - closed on the schematic: the range comes from the measured spread (section 11), and ratio_plus_10pct trims to code 0 at every corner, tc_trimmed 37.6 to 45.2 ppm/C (RUN_FAULT); ratio_plus_10pct_untrimmed caught by sizer_vref_bgr (section 4); both layout halves wait for step 8
    * - DR-5
      - a trim target equal to the sizer's prediction spends the sizer rows' margin again: 32.5 to 40.5 ppm/C
      - high: a binding row fails
@@ -52,7 +52,7 @@ reading (section 3) has one row below. A row is closed only when its test or run
      - high: a binding row is blind
      - mirror sigma(dI/I) budgeted; row tc_trimmed_mc binding
      - mctc at 40 samples in CI and 500 in `make mc`
-     - open (step 7)
+     - built: mctc over the 40 samples of tc_trimmed_mc in CI and over 500 in ``make mc`` (section 11); the row misses on the schematic, one sample of 40 over 30 ppm/C (RUN_40); open until the offset study (steps 7a and 7b)
    * - DR-7
      - a one-stage OTA tops out near 1.5 to 1.9 V, below the mirror gate at tt
      - high: the loop loses regulation
@@ -100,13 +100,13 @@ reading (section 3) has one row below. A row is closed only when its test or run
      - medium: spends the TC budget
      - mirror sigma(dI/I) <= 0.15 % a leg; the sizer predicts the T^-1.19 term
      - mctc at 40 and 500 samples; the sizer's predicted sigma against the mctc spread
-     - sizer half closed: mirror 0.113 % a leg and its T^-1.19 term in the sizer's prediction (worst of 40: 28.5 ppm/C median, 30.3 ppm/C at the 90th percentile, design/sizing.toml); tests/test_sizer.py holds the PNP part of the prediction against a 40-draw ngspice run; mctc open (step 7)
+     - built: mctc over 40 samples in CI and 500 in ``make mc`` (section 11); tests/test_sizer.py holds the PNP part of the prediction against a 40-draw ngspice run. The sizer predicts the worst of 40 at 28.6 ppm/C (median of 200 sets) and 30.9 ppm/C (90th percentile, design/sizing.toml); the 40 samples of CI read 31.80 ppm/C at worst (RUN_40) and the 500 of ``make mc`` RUN_500. open with DR-6
    * - DR-15
      - a single-unit Q1 spends the whole TC budget on its own XTI mismatch
      - high: tc_trimmed_mc fails
      - Q1 as m1 units (at least 4) and Q2 as 8 m1 units in one common centroid
      - row pnpmm_nonptat on the extracted midvbe_pnp8 (40 samples, sigma of the non-PTAT part <= 100 uV); test_pnpmm_sigma_against_the_card in tests/test_benches.py (within 30 % of the card's IS and XTI terms); mctc
-     - array half closed: midvbe_pnp8 drawn as 4:32, pnpmm_nonptat met at 99.46 uV (85.1 uV over 300 samples) in the run of the report "The central cells after extraction", section 2; the sizer now chooses m1 = 8 (section 4, and that report's section 3); mctc open (step 7)
+     - array half closed: midvbe_pnp8 drawn as 4:32, pnpmm_nonptat met at 99.46 uV (85.1 uV over 300 samples) in the run of the report "The central cells after extraction", section 2; the sizer now chooses m1 = 8 (section 4, and that report's section 3); mctc built, open with DR-6
    * - DR-16
      - the loop of step 4 starts in 167 to 363 us against 50 us; 25 probe variants of its topology gave no case a under 75 us
      - high: a binding row fails
@@ -118,13 +118,13 @@ reading (section 3) has one row below. A row is closed only when its test or run
      - medium: spends the TC margin
      - the step at or under 0.15 %, the range from the measured spread
      - tc_trimmed at the five corners on the new step; the sizer reports the step and its TC cost
-     - open (step 7)
+     - closed on the schematic: the step is 0.139 % of VREF (2.31 ppm/C for half a step, design/sizing.toml), and tc_trimmed reads 20.18 to 28.14 ppm/C over the five corners (sf_hot_2v4, code 24; RUN_TC); sf_hot_2v4 read 28.24 ppm/C on the 0.35 % step, so its TC is not the step's (section 11)
    * - DR-18
      - with R1 of three units the resistors' mismatch needs more range than 31 steps of 0.15 % span
      - medium: the range or the step misses
      - R1 from at least 12 units in series-parallel; the range wins where the spread needs more, with its TC cost reported
      - the measured spread of step 7 against the sizer's prediction; ratio_plus_10pct again
-     - open (step 7)
+     - closed on the schematic: R1 is two strings of six units; the spread measured by ``make spread`` at commit 72c859a is -1.069 to +0.982 % about tt with a sigma of 0.272 % over 200 samples, against the sizer's prediction of 0.255 % (-1.063 to +1.112 % with the res corners); the range of 4.32 % spans it in 31 steps of 0.139 %, so the range did not have to win; ratio_plus_10pct caught (DR-4)
    * - DR-19
      - candidate A's start-up current into the tail ending with the kick leaves the pair's 44 pC to a 0.75 uA tail: some 59 us at ss_cold_2v4
      - high: the startup row fails
@@ -142,7 +142,7 @@ reading (section 3) has one row below. A row is closed only when its test or run
      - medium: CI overruns its budget
      - mctc sweeps the trimmed code only; mc judges one op at 2.4 V; start-up cases back to 200 us once t99 is 40 us or less
      - the CI time on 2 cores in each step's closing note
-     - open (step 7); the startup cases stay at 500 us, because t99 reads 43.0 us at ss_cold_2v4, over 40 us. ``.ci/run`` takes 2884 s on 2 cores without the Monte Carlo benches (clean clone of bd97bf1), so their 15 minutes need the tc deck's cost cut first
+     - built: mctc sweeps the trimmed code only and mc judges one op at 2.4 V; their 40 samples took 1068 and 189 s of one core's time (RUN_40), about 10.5 minutes on 2 cores. CI_TIME. The startup cases stay at 500 us (t99 43.0 us at ss_cold_2v4)
    * - DR-22
      - candidate A's cascode takes headroom from the input pair at ss_cold_2v4, or a lower load VGS raises the load's offset share
      - medium: offset or headroom budget missed
@@ -172,7 +172,7 @@ reading (section 3) has one row below. A row is closed only when its test or run
      - medium: silicon may not trim
      - cover the spread around both targets
      - the trim range from the spread
-     - open: the range still comes from the sizer's planning spread around both targets (section 6); rule in midvbe:todo:step:trim_range
+     - closed on the schematic: the range covers the measured spread and the margin around the ngspice target and the predicted silicon target (section 11)
    * - Case 5
      - restart after a power-down is neither ensured nor tested
      - high: a failing mode is not run
@@ -682,3 +682,62 @@ work found the cases below.
      - none yet: the guess holds every named node within 0.15 V of the solution, and a fixed gmin ladder lands on a state with VREF at 1.98 V
      - the startup bench's log at fs_cold_5v0 in every whole run
      - open
+
+11. The Monte Carlo and the trim range (step 7)
+-----------------------------------------------
+
+The mctc and mc benches, the trim range from the measured spread and R1 from twelve units were
+built. Runs: ``make spread`` on a clean tree of commit 72c859a (the design sized on the planning
+spread); ``make size``, ``make target`` and ``signoff run signoff/bandgap.toml --only drc,lvs,pex``
+on 82be203; ``signoff sim signoff/bandgap.toml tc --schematic --samples 0`` and ``signoff sim
+signoff/bandgap.toml mctc mc --schematic --samples 40`` on the tree of 82be203 (RUN_TC and
+RUN_40 below); the tc bench at the five corners with fault ratio_plus_10pct applied to a copy
+of 82be203 (RUN_FAULT); ``make mc`` on a clean clone of 4780967 (RUN_500); CI_RUN. The work
+found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 24 12 22 24 18
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - M-1
+     - a ``.dc temp`` sweep, each point from its neighbour, reads the same VREF as an op a temperature to a microvolt and takes an eighth of the time without the sign-off's .spiceinit; under its ``ngbehavior=hsa`` the same sweep falls back to gmin stepping at most points, takes longer than the ops, and stopped on "out of range for ^" in the body of one of R1's units in the half below 25 C
+     - medium: the tc deck's cost cannot be cut this way
+     - the op a temperature stays, in benches/sweep.ctl, which tc and mctc share; mctc sweeps the trimmed code only
+     - the tc bench at tt gives 20.01841 and 33.93761 ppm/C before and after the move into sweep.ctl (commit 6fd74d8's design)
+     - closed; the cost of a ``reset`` (about 0.42 s of each op's 0.62 s at tt) is left to the CI repair
+   * - M-2
+     - ``signoff sim ... tc mc --samples 200`` also runs the tc bench over 200 samples, though no row of tc has samples, at some 45 s a sample
+     - low: a study runs for half an hour more than it needs
+     - ``make spread`` runs tc at the corners and mc over its samples as two commands
+     - make spread
+     - closed
+   * - M-3
+     - one of the 40 samples of tc_trimmed_mc reads 31.80 ppm/C on the schematic at the 0.139 % step (sample 21), the op-amp's offset being the largest term that the trim at 27 C leaves (DR-23)
+     - high: a binding row fails
+     - the offset study (step 7a) and its build (step 7b)
+     - mctc over 40 samples in CI
+     - open, listed in signoff/pending
+   * - M-4
+     - each parallel string of a group in midvbe_rarray lies off the row's centre (R1's two strings by about 5 columns, the shunt's and the fine section's strings by up to 10); only a pair of mirror-image strings cancels a linear gradient
+     - low: a gradient shifts the strings' currents apart, not the group's value to first order
+     - none: the group's value, which sets the ratios, keeps its centroid at the row's centre
+     - rratio rows after extraction
+     - open, named
+   * - M-5
+     - layout/lib/rarray_route.tcl lets a group named twice in the chains overwrite the first one's heads, and its head count cannot see it
+     - low: a scripting slip in rarray.tcl would draw a wrong array, which LVS then fails
+     - none yet
+     - LVS of midvbe_rarray
+     - open
+   * - M-6
+     - ``signoff sim ... mc mctc --at mc_sweep=1`` stops with "the deck of bench mctc never uses {mc_sweep}"
+     - low: make mc stops
+     - make mc runs mctc and mc as two commands, only mc with mc_sweep
+     - make mc
+     - closed

@@ -125,11 +125,21 @@ V_T ln 8 / R1(T) through the fitted resistor, I_C = I_E beta/(1 + beta) from the
 so that alpha is taken at each temperature, and r(T) the current of M3 (VR_PTAT) or M4 (VREF)
 against M2's. sympy gives dV_R/dT and d2V_R/dT2.
 
-The sizer chooses R1 in whole units for a current between 1.25 and 3 uA and R2 for VR_PTAT's zero
-TC nearest 27 C, since that branch has no trim. It lays out R2' (n_r2x_low, the tapped section,
-n_shunt) for a trim range that covers a planning spread of 1 % and a margin of 0.25 % around both
-the ngspice target and the target that the card's resistor TC predicts for silicon. The counts
-must leave at most one odd group, which the array's mirror-symmetric row can centre. It then
+The sizer chooses R1 for a current between 1.25 and 3 uA and R2 for VR_PTAT's zero TC nearest
+27 C, since that branch has no trim. R1 takes a whole number of units, drawn from at least 12
+units as strings in parallel (DR-18); with `--i-ua` it takes the value nearest the current that
+strings of up to four in parallel give, and a current outside the range stops the sizer with
+an error that names it. It lays out R2' for a trim range that covers the untrimmed VREF's
+spread and a margin of 0.25 % around both the ngspice target and the target that the card's
+resistor TC predicts for silicon: of every shunt, the finest whose 31 steps span the range, then
+the low string and the fine section that put code 16 nearest the zero-TC ratio. The spread is
+the one that `make spread` measured (design/trim_spread.toml, section 9), or a planning figure
+of 1 % before the first measurement. The step is held at or under 0.15 % of VREF (DR-17);
+where the spread needs more than 31 such steps the range wins, and the sizer reports the box
+TC that half a step costs. Beside the measured spread it predicts its own: one sigma of each
+mismatch term at code 16 (the op-amp's offset, the PNP groups, the mirror legs, R1 and R2')
+and the shift of each res corner through the branch current. The counts must leave at most
+one odd group, which the array's mirror-symmetric row can centre. It then
 sizes the loop (section 8): the mirror legs' resistor strings for their matching budget, the
 input pair for the op-amp's offset budget within the tail's charge at start-up, and it predicts
 the loop's unity-gain frequency and phase margin, pgate's slew and the supply current at every
@@ -138,27 +148,32 @@ the chosen leg with each drain where the model puts it (M2 at va, M3 at VR_PTAT,
 R2'), and lays out the strings again with r(T) in the model. m1 is the first of 4 and 8 whose
 predicted worst of 40 trimmed TCs stays at or under 30 ppm/C in 90 % of sets of 40 draws, or
 else the one nearest to it. `python -m midvbe size --i-ua X --out DIR` sizes around a given
-branch current and writes only into DIR.
+branch current and writes only into DIR. The loop's supply cap of 20 uA limits a whole sizing
+to some 1.55 uA (17.22 uA at ff_hot_5v0 at the present 1.348 uA, scaled by the current); the
+strings alone are sized across the range.
 
-The figures below are those of `make size` of commit 4e37ab0 (design/sizing.toml names the run),
-and of the sizer bench (benches/sizer.spice, midvbe_bgr's schematic at code 16, tt, 3.3 V) in the
-`.ci/run` of a clean clone of that commit. The run of commit d749cbd caught fault
-ratio_plus_10pct_untrimmed (R2 and R2' drawn 10 % long in the netlist) by sizer_vref_bgr at
-+53.5 mV.
+The figures below are those of `make size` of commit 82be203 (design/sizing.toml names the run),
+and of the sizer bench (benches/sizer.spice, midvbe_bgr's schematic at code 16, tt, 3.3 V) in
+`signoff sim signoff/bandgap.toml sizer --schematic --corner tt` on the tree of commit 4780967.
+The run of commit d749cbd caught fault ratio_plus_10pct_untrimmed (R2 and R2' drawn 10 % long in
+the netlist) by sizer_vref_bgr at +53.5 mV.
 
 | figure | predicted | simulated | simulated minus predicted (limit) |
 |---|---|---|---|
 | I at 27 C | 1.3481 uA | | |
-| m1, R1, R2, R2' | 8; 3, 30 and 26 + 32 parallel 10 units | | |
-| K of VR_PTAT, of VREF at code 16 | 10.0000, 9.9365 (10.0056 for zero TC at 27 C) | | |
-| M3, M4 against M2 at 27 C | -0.217 %, -0.241 % | | |
-| T0 of VR_PTAT | 26.50 C | 25.65 C | -0.85 C (+-10) |
-| VR_PTAT at 27 C | 1.23159 V | 1.23147 V | -0.12 mV (+-5) |
-| T0 of VREF at code 16 | 16.67 C | 15.72 C | -0.95 C (+-10) |
-| VREF at 27 C, code 16 | 1.22800 V | 1.22792 V | -0.08 mV (+-5) |
-| dV/dT of VREF, worst point | | | 13.2 uV/C (20) |
-| trim range, step | 1.15891 to 1.29277 V, 0.351 % | | |
-| ngspice target, silicon target | 1.23616 V, 1.21477 V | | |
+| m1, R1, R2 | 8; 3 units (2 strings of 6), 30 units | | |
+| R2' | 28 units, a fine section of 4 units in parallel, 32 units shunted by 3 strings of 10 | | |
+| K of VR_PTAT, of VREF at code 16 | 10.0000, 9.9198 (10.0041 for zero TC at 27 C) | | |
+| M3, M4 against M2 at 27 C | -0.217 %, -0.226 % | | |
+| VR_PTAT at 27 C | 1.23159 V | 1.23147 V | -0.13 mV (+-5) |
+| T0 of VR_PTAT | 26.50 C | 25.64 C | -0.86 C (+-10) |
+| T0 of VREF at code 16 | 14.43 C | 13.47 C | -0.96 C (+-10) |
+| VREF at 27 C, code 16 | 1.22718 V | 1.22710 V | -0.07 mV (+-5) |
+| dV/dT of VREF, worst point | | | 13.6 uV/C (20) |
+| trim range, step | 1.19980 to 1.25285 V (4.32 %), 0.1389 % | | |
+| untrimmed spread at code 16, one sigma of mismatch | 0.255 % | 0.272 % (200 samples, `make spread` at 72c859a) | |
+| res corners' shift at code 16 | -0.297 to +0.345 % | -0.255 to +0.163 % (the five corners) | |
+| ngspice target, silicon target | 1.23616 V, 1.21478 V | | |
 
 The supply current that the sizer predicts at 3.3 V (the four branch legs, the op-amp's bias
 cell and legs each at its own width, NB's clamp, the folded branches and both start-ups'
@@ -255,20 +270,31 @@ vref_target (that code's VREF at 27 C), the LSB and the code. It is a design con
 block, and no fault's build remakes it. benches/trim.ctl is the one file that picks a code: five
 steps of successive approximation at 27 C and the run's supply, keeping a bit while VREF is at or
 below vref_target + LSB/2. The tc bench trims, then reads VREF from -40 to 125 C at the trimmed
-code and at code 16. The target's figures are those of `make target` of commit 4e37ab0, and the
-rows' those of `.ci/run` on a clean clone of that commit.
+code and at code 16, an op a temperature from the guess (benches/sweep.ctl, which mctc shares).
+The trim's first step is code 16, so every trimmed bench also prints VREF there (vref16_v).
+The target's figures are those of `make target` of commit 82be203, and the rows' those of
+`signoff sim signoff/bandgap.toml tc --schematic --samples 0` on the tree of that commit.
 
 | figure | value |
 |---|---|
-| target code, vref_target | 18, 1.236556 V |
-| LSB | 4.317 mV (0.349 %) |
-| trim range at 27 C | 1.15884 to 1.29267 V |
-| tc_trimmed, five corners (limit 30 ppm/C) | 20.02 to 28.24 ppm/C (sf_hot_2v4, code 19) |
-| tc_untrimmed, five corners (stretch 50 ppm/C) | 33.94 to 36.95 ppm/C |
+| target code, vref_target | 22, 1.237366 V |
+| LSB | 1.711 mV (0.138 % of vref_target) |
+| trim range at 27 C | 1.199724 to 1.252759 V |
+| tc_trimmed, five corners (limit 30 ppm/C) | 20.18 to 28.14 ppm/C (sf_hot_2v4, code 24) |
+| tc_untrimmed, five corners (stretch 50 ppm/C) | 35.49 to 38.59 ppm/C |
 
-Fault emitter_1to4 is caught by tc_trimmed; fault ratio_plus_10pct is not, because the trim
-range covers its 4.4 % shift (clean-clone `.ci/run` of commit 2c5f415). doc/reports/trim.md gives
-the runs behind these figures.
+The range comes from the untrimmed VREF's measured spread. `make spread` runs the tc bench at the
+five corners (each at its own supply) and the mc bench over 200 mismatch samples (at tt and
+3.3 V), and `python -m midvbe spread` writes design/trim_spread.toml: VREF at code 16 against tt,
+the corners' shifts, and the samples' mean and three sigma. The sizer lays out R2' for that
+spread (section 6). The run that design/trim_spread.toml names (commit 72c859a) reads the
+corners from -0.255 % (sf_hot_2v4) to +0.163 % (fs_cold_5v0) and a sigma of 0.272 %, so the
+range must reach 1.069 % under and 0.982 % over each target, and 31 steps of 0.139 % do.
+
+Fault emitter_1to4 is caught by tc_trimmed. Fault ratio_plus_10pct, R2 and R2' drawn 10 % long,
+now runs out of range: every corner trims to code 0 and tc_trimmed reads 37.6 to 45.2 ppm/C (the
+tc bench at the five corners on a copy of commit 82be203 with the fault's patch).
+doc/reports/trim.md gives the runs of step 5, on the 0.35 % step.
 
 ## 10. The trim register and the sequencer
 
