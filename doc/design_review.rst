@@ -40,7 +40,7 @@ reading (section 3) has one row below. A row is closed only when its test or run
      - high: a fault passes
      - range from the measured spread; the fault changes the drawn ratio only; a second entry fails sizer_vref_bgr
      - faults ratio_plus_10pct and ratio_plus_10pct_untrimmed caught; the faulted tc prints code 0
-     - closed on the schematic: the range comes from the measured spread (section 11), and ratio_plus_10pct trims to code 0 at every corner, tc_trimmed 37.6 to 45.2 ppm/C (RUN_FAULT); ratio_plus_10pct_untrimmed caught by sizer_vref_bgr (section 4); both layout halves wait for step 8
+     - closed on the schematic: the range comes from the measured spread (section 11), and ratio_plus_10pct trims to code 0 at every corner, tc_trimmed 37.6 to 45.2 ppm/C (the tc bench at the five corners on a copy of commit 82be203 with the fault's patch; the clean-clone .ci/run of 6de4cfd catches it too); ratio_plus_10pct_untrimmed caught by sizer_vref_bgr (section 4); both layout halves wait for step 8
    * - DR-5
      - a trim target equal to the sizer's prediction spends the sizer rows' margin again: 32.5 to 40.5 ppm/C
      - high: a binding row fails
@@ -52,7 +52,7 @@ reading (section 3) has one row below. A row is closed only when its test or run
      - high: a binding row is blind
      - mirror sigma(dI/I) budgeted; row tc_trimmed_mc binding
      - mctc at 40 samples in CI and 500 in `make mc`
-     - built: mctc over the 40 samples of tc_trimmed_mc in CI and over 500 in ``make mc`` (section 11); the row misses on the schematic, one sample of 40 over 30 ppm/C (RUN_40); open until the offset study (steps 7a and 7b)
+     - built: mctc over the 40 samples of tc_trimmed_mc in CI and over 500 in ``make mc`` (section 11); the row misses on the schematic, one sample of 40 over 30 ppm/C (31.80 ppm/C, clean-clone .ci/run of 6de4cfd); open until the offset study (steps 7a and 7b)
    * - DR-7
      - a one-stage OTA tops out near 1.5 to 1.9 V, below the mirror gate at tt
      - high: the loop loses regulation
@@ -100,7 +100,7 @@ reading (section 3) has one row below. A row is closed only when its test or run
      - medium: spends the TC budget
      - mirror sigma(dI/I) <= 0.15 % a leg; the sizer predicts the T^-1.19 term
      - mctc at 40 and 500 samples; the sizer's predicted sigma against the mctc spread
-     - built: mctc over 40 samples in CI and 500 in ``make mc`` (section 11); tests/test_sizer.py holds the PNP part of the prediction against a 40-draw ngspice run. The sizer predicts the worst of 40 at 28.6 ppm/C (median of 200 sets) and 30.9 ppm/C (90th percentile, design/sizing.toml); the 40 samples of CI read 31.80 ppm/C at worst (RUN_40) and the 500 of ``make mc`` RUN_500. open with DR-6
+     - built: mctc over 40 samples in CI and 500 in ``make mc`` (section 11); tests/test_sizer.py holds the PNP part of the prediction against a 40-draw ngspice run. The sizer predicts the worst of 40 at 28.6 ppm/C (median of 200 sets) and 30.9 ppm/C (90th percentile, design/sizing.toml); the 40 samples of CI read 31.80 ppm/C at worst (clean-clone .ci/run of 6de4cfd) and the 500 of ``make mc`` 37.09 ppm/C, 14 of them over 30 ppm/C (doc/reports/mc500.md); open with DR-6
    * - DR-15
      - a single-unit Q1 spends the whole TC budget on its own XTI mismatch
      - high: tc_trimmed_mc fails
@@ -118,7 +118,7 @@ reading (section 3) has one row below. A row is closed only when its test or run
      - medium: spends the TC margin
      - the step at or under 0.15 %, the range from the measured spread
      - tc_trimmed at the five corners on the new step; the sizer reports the step and its TC cost
-     - closed on the schematic: the step is 0.139 % of VREF (2.31 ppm/C for half a step, design/sizing.toml), and tc_trimmed reads 20.18 to 28.14 ppm/C over the five corners (sf_hot_2v4, code 24; RUN_TC); sf_hot_2v4 read 28.24 ppm/C on the 0.35 % step, so its TC is not the step's (section 11)
+     - closed on the schematic: the step is 0.139 % of VREF (2.31 ppm/C for half a step, design/sizing.toml), and tc_trimmed reads 20.18 to 28.14 ppm/C over the five corners (sf_hot_2v4, code 24; clean-clone .ci/run of 6de4cfd); sf_hot_2v4 read 28.24 ppm/C on the 0.35 % step, so its TC is not the step's (section 11)
    * - DR-18
      - with R1 of three units the resistors' mismatch needs more range than 31 steps of 0.15 % span
      - medium: the range or the step misses
@@ -142,7 +142,7 @@ reading (section 3) has one row below. A row is closed only when its test or run
      - medium: CI overruns its budget
      - mctc sweeps the trimmed code only; mc judges one op at 2.4 V; start-up cases back to 200 us once t99 is 40 us or less
      - the CI time on 2 cores in each step's closing note
-     - built: mctc sweeps the trimmed code only and mc judges one op at 2.4 V; their 40 samples took 1068 and 189 s of one core's time (RUN_40), about 10.5 minutes on 2 cores. CI_TIME. The startup cases stay at 500 us (t99 43.0 us at ss_cold_2v4)
+     - built: mctc sweeps the trimmed code only and mc judges one op at 2.4 V; their 40 samples took 1068 and 189 s of one core's time (``signoff sim`` of mctc and mc over 40 samples on the tree of 82be203, four runs at a time), about 10.5 minutes on 2 cores. ``.ci/run`` on a clean clone of 6de4cfd took 4194 s on 2 cores (spec 2257 s, faults 1159 s) while ``make mc`` ran on the machine's other six cores, over the plan's 60 minutes (midvbe:budget:ci_time in signoff/pending). The startup cases stay at 500 us (t99 43.0 us at ss_cold_2v4)
    * - DR-22
      - candidate A's cascode takes headroom from the input pair at ss_cold_2v4, or a lower load VGS raises the load's offset share
      - medium: offset or headroom budget missed
@@ -688,11 +688,12 @@ work found the cases below.
 
 The mctc and mc benches, the trim range from the measured spread and R1 from twelve units were
 built. Runs: ``make spread`` on a clean tree of commit 72c859a (the design sized on the planning
-spread); ``make size``, ``make target`` and ``signoff run signoff/bandgap.toml --only drc,lvs,pex``
-on 82be203; ``signoff sim signoff/bandgap.toml tc --schematic --samples 0`` and ``signoff sim
-signoff/bandgap.toml mctc mc --schematic --samples 40`` on the tree of 82be203 (RUN_TC and
-RUN_40 below); the tc bench at the five corners with fault ratio_plus_10pct applied to a copy
-of 82be203 (RUN_FAULT); ``make mc`` on a clean clone of 4780967 (RUN_500); CI_RUN. The work
+spread); ``make size``, ``make target`` and ``signoff run signoff/bandgap.toml --only
+drc,lvs,pex`` on 82be203; ``signoff sim signoff/bandgap.toml tc --schematic --samples 0`` and
+``signoff sim signoff/bandgap.toml mctc mc --schematic --samples 40`` on the tree of 82be203;
+the tc bench at the five corners with fault ratio_plus_10pct applied to a copy of 82be203;
+``.ci/run`` on a clean clone of 6de4cfd on 2 cores; ``make mc`` on a clean clone, its mctc half
+at a0c2aab and its mc half at 4f54765, whose benches and design are those of a0c2aab. The work
 found the cases below.
 
 .. list-table::
@@ -718,7 +719,7 @@ found the cases below.
      - make spread
      - closed
    * - M-3
-     - one of the 40 samples of tc_trimmed_mc reads 31.80 ppm/C on the schematic at the 0.139 % step (sample 21), the op-amp's offset being the largest term that the trim at 27 C leaves (DR-23)
+     - one of the 40 samples of tc_trimmed_mc reads 31.80 ppm/C on the schematic at the 0.139 % step (sample 21), and 14 of the 500 of ``make mc`` read over 30 ppm/C (37.09 ppm/C at worst), the op-amp's offset being the largest term that the trim at 27 C leaves (DR-23)
      - high: a binding row fails
      - the offset study (step 7a) and its build (step 7b)
      - mctc over 40 samples in CI
@@ -741,3 +742,9 @@ found the cases below.
      - make mc runs mctc and mc as two commands, only mc with mc_sweep
      - make mc
      - closed
+   * - M-7
+     - sample 254 of the first ``make mc`` landed at -40 C, code 26, on VREF of 4.15 V with vtop at -2.68 V from the guess, and on VREF of 4.24 V from the guess 3 % higher, both without gmin stepping (an op of each from that sample's deck); the run was voided ("off the string of R2'") and the 500-sample row read "not measured"
+     - high: a Monte Carlo row cannot be measured
+     - benches/sweep.ctl solves a point that is still off the string, or more than 20 mV from its neighbour, once more from a guess 3 % lower; points that land well are solved as before
+     - sample 254 reads 26.55 ppm/C with it; tests/test_mc.py runs the sweep on a stand-in that sits 3 V high at -40 C from the guesses 1 and 1.03 and on its curve from 0.97, and one that sits high from every guess, which stays an error; the whole ``make mc`` of section 11
+     - closed for the sweep; the ops of the trim, line and mc benches and the gmin stepping that DR-30 counts are not studied here

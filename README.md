@@ -315,3 +315,27 @@ doc/reports/trim-register.md gives every corner of the run of commit 72732aa, be
 
 Fault trim_bits_reversed (the register's bits reversed onto the pins) is caught by
 trim_monotonic at -29.0 LSB at every corner (`signoff run signoff/bandgap.toml` on the same tree).
+
+## 11. The Monte Carlo
+
+Two benches run one mismatch sample each, at tt on midvbe_bgr's schematic. mctc trims the sample
+at 27 C and 3.3 V through benches/trim.ctl and sweeps VREF from -40 to 125 C at the trimmed code
+only; its box TC is the row tc_trimmed_mc, every one of 40 samples at or under 30 ppm/C. mc trims
+at 27 C and 3.3 V (the production trim), freezes the code and judges VREF at 27 C and the row's
+2.4 V: in_window is 1 within 0.5 % of vref_target, and its mean over 40 samples is the row
+trim_yield, at least 0.95. With mc_sweep = 1, which only `make mc` sets, mc also sweeps
+temperature at 2.4 V and prints the worst deviation from the target (vref_err_temp_pct). The
+sign-off seeds sample k with k, so the first 40 samples of `make mc` are those of CI.
+
+The figures below come from the `.ci/run` of a clean clone of commit 6de4cfd (40 samples) and
+from `make mc` (500 samples, doc/reports/mc500.md, which names its runs).
+
+| figure | 40 samples (CI) | 500 samples (make mc) | limit |
+|---|---|---|---|
+MC_TABLE
+
+The op-amp's offset, about K = 10 times larger at VREF, is the largest error that one trim at
+27 C turns into a slope, so tc_trimmed_mc misses on the schematic and stands in signoff/pending
+until the offset study (steps 7a and 7b) removes it. midvbe/stats.py gives the yield with its
+Wilson interval, the worst of the samples with its number and the sigma, and refuses a sample
+whose figure is missing or garbled.
