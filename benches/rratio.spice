@@ -1,7 +1,9 @@
-* rratio: midvbe_rarray after extraction. The same current into R1, R2 and R2' end to end, and
-* the tap of code 16, each foot held at 0.6 V, about where the PNP emitters hold them in the core;
-* prints each ratio to R1 against its ratio of unit counts (design/sizing.spice), in percent. The
-* cell has no supply: the currents are forced, so nothing here depends on vdd.
+* rratio: the ratios of midvbe_rarray's strings to R1
+* ----------------------------------------------------------------------------------------------
+* The same current into R1, R2 and R2' end to end, and the tap of code 16, each foot held at
+* 0.6 V, about where the PNP emitters hold them in the core; each ratio to R1 is printed against
+* its ratio of unit counts (design/sizing.spice), in percent. The cell has no supply: the
+* currents are forced, so nothing here depends on vdd.
 
 .include $ROOT/design/sizing.spice
 

@@ -34,12 +34,14 @@ def figures(root: Path, samples: int) -> dict[str, list[float]]:
     """Every sample's figures of the two benches, in sample order."""
     wanted = {"mc": ("in_window", "vref_err_pct", "vref_err_temp_pct", "vref16_v", "code"),
               "mctc": ("tc_trim_ppm", "code")}
+    # mc prints its figures from the deck; mctc's come from its post script, benches/tc.py
+    logs = {"mc": "run.log", "mctc": "post.log"}
     out = {}
     try:
         for bench, names in wanted.items():
             for name in names:
                 out[f"{bench}.{name}"] = stats.samples(root / RUN_DIRS[bench], bench, name,
-                                                       samples, FOLDERS[bench])
+                                                       samples, FOLDERS[bench], logs[bench])
     except stats.StatsError as err:
         raise ReportError(str(err)) from None
     if out["mc.code"] != out["mctc.code"]:

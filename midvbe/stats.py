@@ -74,8 +74,10 @@ def figure_of(log: Path, name: str) -> float:
     return value
 
 
-def samples(spec_dir: Path, bench: str, name: str, count: int, corner: str = "tt") -> list[float]:
+def samples(spec_dir: Path, bench: str, name: str, count: int, corner: str = "tt",
+            log: str = "run.log") -> list[float]:
     """NAME from each of samples 1..count of a signoff run, read from the run folders that it
-    leaves (spec/BENCH/CORNER_sample_K/run.log). A missing sample is an error."""
-    return [figure_of(Path(spec_dir) / bench / f"{corner}_sample_{k}" / "run.log", name)
+    leaves (spec/BENCH/CORNER_sample_K/LOG: run.log for what the deck prints, post.log for its
+    post script). A missing sample is an error."""
+    return [figure_of(Path(spec_dir) / bench / f"{corner}_sample_{k}" / log, name)
             for k in range(1, count + 1)]

@@ -231,7 +231,7 @@ def write_mc(root, tc_ppm, flags, codes=None, mc_codes=None):
     for k, (tc_k, code) in enumerate(zip(tc_ppm, codes), start=1):
         run = root / mc.RUN_DIRS["mctc"] / "mctc" / f"{mc.FOLDERS['mctc']}_sample_{k}"
         run.mkdir(parents=True)
-        (run / "run.log").write_text(f"tc_trim_ppm = {tc_k!r}\ncode = {code}\n")
+        (run / "post.log").write_text(f"tc_trim_ppm = {tc_k!r}\ncode = {code}\n")
     for k, (flag, code) in enumerate(zip(flags, mc_codes), start=1):
         run = root / mc.RUN_DIRS["mc"] / "mc" / f"{mc.FOLDERS['mc']}_sample_{k}"
         run.mkdir(parents=True)

@@ -84,3 +84,13 @@ def test_a_missing_or_garbled_sample_fails(tmp_path, logs, count, says):
     write_runs(tmp_path, logs)
     with pytest.raises(StatsError, match=says):
         stats.samples(tmp_path, "mctc", "tc_trim_ppm", count)
+
+
+def test_samples_from_the_post_scripts_log(tmp_path):
+    """A post script's figures are in post.log; run.log, the deck's, does not hold them."""
+    write_runs(tmp_path, ["trim step 1\n", "trim step 1\n"])
+    for k, value in ((1, 21.5), (2, 31.8)):
+        (tmp_path / "mctc" / f"tt_sample_{k}" / "post.log").write_text(f"tc_trim_ppm = {value}\n")
+    assert stats.samples(tmp_path, "mctc", "tc_trim_ppm", 2, log="post.log") == [21.5, 31.8]
+    with pytest.raises(StatsError, match="printed 0 times"):
+        stats.samples(tmp_path, "mctc", "tc_trim_ppm", 2)
