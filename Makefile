@@ -55,15 +55,17 @@ spread: install netlist
 	signoff sim signoff/bandgap.toml mc --schematic --samples $(SPREAD_SAMPLES) --out build/spread/samples
 	$(PY) -m midvbe spread --samples $(SPREAD_SAMPLES)
 
-# Monte Carlo of the trimmed block: mctc and mc over 500 samples, then doc/reports/mc500.md and
-# its picture. Not part of CI. mc runs apart because only it takes mc_sweep (its temperature
-# sweep at 2.4 V), and signoff refuses a parameter that a deck never uses. signoff sim exits 1
-# when a row misses, which the report gives; a run that gave no value leaves its sample without
-# a figure, which `python -m midvbe mc` refuses, and any other exit stops make mc.
+# Monte Carlo of the trimmed block: mctc and mc over 500 samples as CI runs them, mc once more
+# with mc_sweep (its temperature sweep at 2.4 V, a datasheet figure), then doc/reports/mc500.md
+# and its picture. Not part of CI. signoff refuses a parameter that a deck never uses, so each
+# bench runs apart. signoff sim exits 1 when a row misses or a run is voided, which the report
+# gives; a sample without its figure is refused by `python -m midvbe mc`, and any other exit
+# stops make mc.
 MC_SAMPLES := 500
 mc: install netlist rtl
 	signoff sim signoff/bandgap.toml mctc --schematic --samples $(MC_SAMPLES) --out build/mc/mctc || test $$? -eq 1
-	signoff sim signoff/bandgap.toml mc --schematic --samples $(MC_SAMPLES) --at mc_sweep=1 --out build/mc/mc || test $$? -eq 1
+	signoff sim signoff/bandgap.toml mc --schematic --samples $(MC_SAMPLES) --out build/mc/mc || test $$? -eq 1
+	signoff sim signoff/bandgap.toml mc --schematic --samples $(MC_SAMPLES) --at mc_sweep=1 --out build/mc/sweep || test $$? -eq 1
 	$(PY) -m midvbe mc --samples $(MC_SAMPLES)
 
 # The sizing's copies: every schematic and symbol in xschem/, and build/layout/sizing.tcl.

@@ -12,14 +12,13 @@ from pathlib import Path
 
 from . import spread, stats
 
-RUN = ("signoff sim signoff/bandgap.toml mctc --schematic --samples {samples} --out build/mc/mctc"
-       " && signoff sim signoff/bandgap.toml mc --schematic --samples {samples} --at mc_sweep=1"
-       " --out build/mc/mc")
-RUN_DIRS = {"mctc": "build/mc/mctc/spec", "mc": "build/mc/mc/spec"}
+RUN = ("signoff sim signoff/bandgap.toml mctc --schematic --samples {samples} --out build/mc/mctc,"
+       " the same of mc --out build/mc/mc, and of mc --at mc_sweep=1 --out build/mc/sweep")
+RUN_DIRS = {"mctc": "build/mc/mctc/spec", "mc": "build/mc/mc/spec", "sweep": "build/mc/sweep/spec"}
 REPORT = "doc/reports/mc500.md"
 PICTURE = "doc/reports/mc500_tc.svg"
 # the folders that --at mc_sweep=1 gives the runs of each bench
-FOLDERS = {"mc": "tt_mc_sweep_1.0_vdd_2.4", "mctc": "tt"}
+FOLDERS = {"mctc": "tt", "mc": "tt_vdd_2.4", "sweep": "tt_mc_sweep_1.0_vdd_2.4"}
 TC_LIMIT_PPM = 30.0
 YIELD_LIMIT = 0.95
 CI_SAMPLES = 40
@@ -30,18 +29,39 @@ class ReportError(Exception):
     """A run that lacks a sample's figure, or a sizing that lacks a prediction."""
 
 
+def voided(log: Path) -> bool:
+    """A run whose log holds an ngspice error, which the sign-off counts as no value."""
+    try:
+        return any(line.lstrip().startswith("Error") for line in log.read_text().splitlines())
+    except OSError as failure:
+        raise ReportError(f"{log}: {failure.strerror}") from None
+
+
 def figures(root: Path, samples: int) -> dict[str, list[float]]:
-    """Every sample's figures of the two benches, in sample order."""
-    wanted = {"mc": ("in_window", "vref_err_pct", "vref_err_temp_pct", "vref16_v", "code"),
+    """Every sample's figures of mctc and mc, in sample order; a voided run of either is an
+    error. Of the sweep runs, vref_err_temp_pct of every run that was not voided, and the
+    numbers of those that were (sweep.voided)."""
+    wanted = {"mc": ("in_window", "vref_err_pct", "vref16_v", "code"),
               "mctc": ("tc_trim_ppm", "code")}
     # mc prints its figures from the deck; mctc's come from its post script, benches/tc.py
     logs = {"mc": "run.log", "mctc": "post.log"}
     out = {}
     try:
         for bench, names in wanted.items():
+            for k in range(1, samples + 1):
+                log = root / RUN_DIRS[bench] / bench / f"{FOLDERS[bench]}_sample_{k}" / "run.log"
+                if voided(log):
+                    raise ReportError(f"{log}: the run was voided by an ngspice error")
             for name in names:
                 out[f"{bench}.{name}"] = stats.samples(root / RUN_DIRS[bench], bench, name,
                                                        samples, FOLDERS[bench], logs[bench])
+        out["sweep.vref_err_temp_pct"], out["sweep.voided"] = [], []
+        for k in range(1, samples + 1):
+            log = root / RUN_DIRS["sweep"] / "mc" / f"{FOLDERS['sweep']}_sample_{k}" / "run.log"
+            if voided(log):
+                out["sweep.voided"].append(float(k))
+            else:
+                out["sweep.vref_err_temp_pct"].append(stats.figure_of(log, "vref_err_temp_pct"))
     except stats.StatsError as err:
         raise ReportError(str(err)) from None
     if out["mc.code"] != out["mctc.code"]:
@@ -49,6 +69,8 @@ def figures(root: Path, samples: int) -> dict[str, list[float]]:
                      if a != b)
         raise ReportError(f"sample {first} trims to another code in mc than in mctc: both trim"
                           " at 27 C and 3.3 V, so a sample is not the same sample in both")
+    if not out["sweep.vref_err_temp_pct"]:
+        raise ReportError("no sweep run at 2.4 V gave its figure")
     return out
 
 
@@ -107,8 +129,11 @@ def report(f: dict[str, list[float]], samples: int, run: dict[str, str], sizing:
     err = f["mc.vref_err_pct"]
     err_low, err_low_at = stats.worst(err, "min")
     err_high, err_high_at = stats.worst(err, "max")
-    temp = f["mc.vref_err_temp_pct"]
+    temp = f["sweep.vref_err_temp_pct"]
     temp_worst = max(temp, key=abs)
+    lost = [int(k) for k in f["sweep.voided"]]
+    lost_text = (f"; {len(lost)} sweep runs voided by an ngspice error (samples"
+                 f" {', '.join(map(str, lost))}), not measured" if lost else "")
     vref16 = f["mc.vref16_v"]
     mean16 = sum(vref16) / len(vref16)
     sigma16 = stats.sigma(vref16) / mean16 * 100
@@ -130,7 +155,9 @@ def report(f: dict[str, list[float]], samples: int, run: dict[str, str], sizing:
         f" midvbe_bgr at tt. Each of the {samples} mismatch samples is trimmed by benches/trim.ctl"
         " at 27 C and 3.3 V (the production trim). The mctc bench then sweeps VREF from -40 to"
         " 125 C at 3.3 V at the trimmed code, and the mc bench judges VREF at 27 C and 2.4 V"
-        " against the trim target and sweeps it over temperature at 2.4 V. Samples 1 to"
+        " against the trim target, as CI runs them; mc runs once more with mc_sweep = 1 and"
+        " sweeps VREF over temperature at 2.4 V. A run that an ngspice error voids gives no"
+        " figure, as in the sign-off. Samples 1 to"
         f" {CI_SAMPLES} are the draws of the rows tc_trimmed_mc and trim_yield in CI, because"
         " the sign-off seeds each sample by its number.",
         "",
@@ -157,7 +184,7 @@ def report(f: dict[str, list[float]], samples: int, run: dict[str, str], sizing:
         f"| VREF at 27 C and 2.4 V against the target | {err_low:+.4f} % (sample {err_low_at}) to"
         f" {err_high:+.4f} % (sample {err_high_at}) | | +-0.5 % |",
         f"| worst VREF against the target, -40 to 125 C at 2.4 V (vref_err_temp_pct) |"
-        f" {temp_worst:+.4f} % | | datasheet figure |",
+        f" {temp_worst:+.4f} % over {len(temp)} samples{lost_text} | | datasheet figure |",
         "",
         f"The untrimmed VREF at 27 C, 3.3 V and code 16 spreads with a sigma of {sigma16:.4f} %"
         f" over the {samples} samples. The sizer predicts {trim['predicted_sigma_pct']:.4f} %"

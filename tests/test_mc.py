@@ -225,19 +225,25 @@ def test_a_garbled_spread_file_fails(tmp_path, text, says):
 from midvbe import mc  # noqa: E402
 
 
-def write_mc(root, tc_ppm, flags, codes=None, mc_codes=None):
+def write_mc(root, tc_ppm, flags, codes=None, mc_codes=None, voided=()):
+    """The runs of make mc: mctc's figures in post.log, mc's and the sweep's in run.log; the
+    sweep runs numbered in voided hold an ngspice error."""
     codes = codes or [20] * len(tc_ppm)
     mc_codes = mc_codes or codes
     for k, (tc_k, code) in enumerate(zip(tc_ppm, codes), start=1):
         run = root / mc.RUN_DIRS["mctc"] / "mctc" / f"{mc.FOLDERS['mctc']}_sample_{k}"
         run.mkdir(parents=True)
+        (run / "run.log").write_text("trim step 1 at 27 C code 16\n")
         (run / "post.log").write_text(f"tc_trim_ppm = {tc_k!r}\ncode = {code}\n")
     for k, (flag, code) in enumerate(zip(flags, mc_codes), start=1):
         run = root / mc.RUN_DIRS["mc"] / "mc" / f"{mc.FOLDERS['mc']}_sample_{k}"
         run.mkdir(parents=True)
-        (run / "run.log").write_text(
-            f"in_window = {flag}\nvref_err_pct = {0.1 * k}\nvref_err_temp_pct = {-0.2 * k}\n"
-            f"vref16_v = {1.2 + 0.001 * k}\ncode = {code}\n")
+        (run / "run.log").write_text(f"in_window = {flag}\nvref_err_pct = {0.1 * k}\n"
+                                     f"vref16_v = {1.2 + 0.001 * k}\ncode = {code}\n")
+        run = root / mc.RUN_DIRS["sweep"] / "mc" / f"{mc.FOLDERS['sweep']}_sample_{k}"
+        run.mkdir(parents=True)
+        error = "Error: 1e+170, 2 out of range for ^\n" if k in voided else ""
+        (run / "run.log").write_text(f"{error}vref_err_temp_pct = {-0.2 * k}\n")
 
 
 def test_report_figures_by_hand(tmp_path):
@@ -274,3 +280,26 @@ def test_histogram_counts_every_sample():
     svg = mc.histogram_svg([20.2, 20.7, 21.5, 29.9, 31.2], 30.0, "t")
     assert svg.count("<rect x=") == 4                # bins 20, 21, 29 and 31
     assert 'stroke="red"' in svg
+
+
+def test_a_voided_sweep_run_is_named_and_left_out(tmp_path):
+    """Sample 3's sweep holds an ngspice error: the worst of the others is sample 2's -0.4 %,
+    and the report names sample 3 as not measured."""
+    write_mc(tmp_path, [20.0, 21.0, 22.0], [1, 1, 1], voided=(3,))
+    f = mc.figures(tmp_path, 3)
+    assert f["sweep.vref_err_temp_pct"] == [-0.2, -0.4] and f["sweep.voided"] == [3.0]
+    text = mc.report(f, 3, {"command": "y", "commit": "def", "date": "2026-12-26",
+                            "vref_target": 1.2374},
+                     {"trim": {"low_v": 1.19, "high_v": 1.25, "step_pct": 0.139,
+                               "predicted_sigma_pct": 0.255}},
+                     {"spread": {"sigma_pct": 0.27, "samples": 200},
+                      "run": {"command": "x", "commit": "abc"}})
+    assert "-0.4000 % over 2 samples; 1 sweep runs voided by an ngspice error (samples 3)" in text
+
+
+def test_a_voided_mc_run_is_refused(tmp_path):
+    write_mc(tmp_path, [20.0, 21.0], [1, 1])
+    log = tmp_path / mc.RUN_DIRS["mc"] / "mc" / f"{mc.FOLDERS['mc']}_sample_2" / "run.log"
+    log.write_text("Error: 1e+170, 2 out of range for ^\n" + log.read_text())
+    with pytest.raises(mc.ReportError, match="voided"):
+        mc.figures(tmp_path, 2)
