@@ -138,6 +138,7 @@ def report(f: dict[str, list[float]], samples: int, run: dict[str, str], sizing:
     mean16 = sum(vref16) / len(vref16)
     sigma16 = stats.sigma(vref16) / mean16 * 100
     codes = collections.Counter(int(c) for c in f["mctc.code"])
+    ends = codes[0] + codes[31]
     trim = sizing["trim"]
     sorted_tc = sorted(tc)
 
@@ -151,8 +152,8 @@ def report(f: dict[str, list[float]], samples: int, run: dict[str, str], sizing:
         "",
         "## 1. The run",
         "",
-        f"Run: `{run['command']}` at commit {run['commit']}, {run['date']}, on the schematic of"
-        f" midvbe_bgr at tt. Each of the {samples} mismatch samples is trimmed by benches/trim.ctl"
+        f"Runs: `{run['command']}`, on the schematic of midvbe_bgr at tt; report written at"
+        f" commit {run['commit']}, {run['date']}. Each of the {samples} mismatch samples is trimmed by benches/trim.ctl"
         " at 27 C and 3.3 V (the production trim). The mctc bench then sweeps VREF from -40 to"
         " 125 C at 3.3 V at the trimmed code, and the mc bench judges VREF at 27 C and 2.4 V"
         " against the trim target, as CI runs them; mc runs once more with mc_sweep = 1 and"
@@ -201,8 +202,8 @@ def report(f: dict[str, list[float]], samples: int, run: dict[str, str], sizing:
         "|---|" + "---|" * len(codes),
         "| samples | " + " | ".join(str(codes[c]) for c in sorted(codes)) + " |",
         "",
-        f"No sample trims to code 0 or 31 unless the table shows it: a sample there has run out of"
-        f" range.",
+        (f"{ends} samples trim to code 0 or 31, where they may have run out of range." if ends
+         else "No sample trims to code 0 or 31, so none has run out of range."),
         "",
         "## 4. Distribution of the trimmed TC",
         "",
