@@ -692,8 +692,9 @@ spread); ``make size``, ``make target`` and ``signoff run signoff/bandgap.toml -
 drc,lvs,pex`` on 82be203; ``signoff sim signoff/bandgap.toml tc --schematic --samples 0`` and
 ``signoff sim signoff/bandgap.toml mctc mc --schematic --samples 40`` on the tree of 82be203;
 the tc bench at the five corners with fault ratio_plus_10pct applied to a copy of 82be203;
-``.ci/run`` on a clean clone of 6de4cfd on 2 cores; ``make mc`` on a clean clone, its mctc half
-at a0c2aab and its mc half at 4f54765, whose benches and design are those of a0c2aab. The work
+``.ci/run`` on a clean clone of 6de4cfd on 2 cores; ``make mc`` on a clean clone, its mctc runs
+at a0c2aab, its mc runs with the sweep at 4f54765 and without it at d259903, and the report at
+58667f8, whose benches and design are those of a0c2aab. The work
 found the cases below.
 
 .. list-table::

@@ -328,11 +328,19 @@ temperature at 2.4 V and prints the worst deviation from the target (vref_err_te
 sign-off seeds sample k with k, so the first 40 samples of `make mc` are those of CI.
 
 The figures below come from the `.ci/run` of a clean clone of commit 6de4cfd (40 samples) and
-from `make mc` (500 samples, doc/reports/mc500.md, which names its runs).
+from `make mc` (500 samples, the report "Monte Carlo of the trimmed bandgap", doc/reports/mc500.md,
+which names its runs). `make mc` takes about 90 minutes on six cores.
 
 | figure | 40 samples (CI) | 500 samples (make mc) | limit |
 |---|---|---|---|
-MC_TABLE
+| trim_yield at 2.4 V, trimmed at 3.3 V | 40 of 40 (95 % interval 0.912 to 1) | 500 of 500 (0.992 to 1) | at least 0.95 |
+| tc_trimmed_mc, worst box TC after trim | 31.80 ppm/C (sample 21) | 37.09 ppm/C (sample 63) | every sample at or under 30 ppm/C |
+| samples over 30 ppm/C | 1 | 14 | none |
+| box TC after trim: mean, sigma | 22.97, 2.62 ppm/C | 23.08, 2.90 ppm/C | |
+| VREF at 27 C and 2.4 V against the target | | -0.088 to +0.066 % | +-0.5 % |
+| worst VREF against the target, -40 to 125 C at 2.4 V | | -0.614 % (497 samples; 3 sweeps voided) | datasheet figure |
+| untrimmed VREF at code 16, one sigma | | 0.264 % (sizer: 0.255 %) | |
+| trimmed codes | | 17 to 27 | 0 to 31 |
 
 The op-amp's offset, about K = 10 times larger at VREF, is the largest error that one trim at
 27 C turns into a slope, so tc_trimmed_mc misses on the schematic and stands in signoff/pending
