@@ -13,7 +13,8 @@ from pathlib import Path
 from . import spread, stats
 
 RUN = ("signoff sim signoff/bandgap.toml mctc --schematic --samples {samples} --out build/mc/mctc,"
-       " the same of mc --out build/mc/mc, and of mc --at mc_sweep=1 --out build/mc/sweep")
+       " then the same for mc with --out build/mc/mc, and for mc with --at mc_sweep=1 --out"
+       " build/mc/sweep")
 RUN_DIRS = {"mctc": "build/mc/mctc/spec", "mc": "build/mc/mc/spec", "sweep": "build/mc/sweep/spec"}
 REPORT = "doc/reports/mc500.md"
 PICTURE = "doc/reports/mc500_tc.svg"

@@ -190,8 +190,10 @@ def test_the_spread_needs_both_sides(pct):
 
 
 @pytest.mark.parametrize("value, stack", [(3, (6, 2)), (2, (6, 3)), (4, (8, 2)), (1.5, (6, 4)),
-                                          (12, (12, 1)), (13, (13, 1))])
+                                          (11, (22, 2)), (12, (12, 1)), (13, (13, 1))])
 def test_r1_from_at_least_twelve_units(value, stack):
+    """Eleven units in one string are one short of twelve, so R1 of 11 units is two strings of
+    22; twelve and more stand as one string."""
     got = trim.r1_stack(value)
     assert (got.series, got.strings) == stack
     assert got.value == value and got.units >= trim.R1_LEAST_UNITS
