@@ -694,7 +694,7 @@ drc,lvs,pex`` on 82be203; ``signoff sim signoff/bandgap.toml tc --schematic --sa
 the tc bench at the five corners with fault ratio_plus_10pct applied to a copy of 82be203;
 ``.ci/run`` on a clean clone of 6de4cfd on 2 cores; ``make mc`` on a clean clone, its mctc runs
 at a0c2aab, its mc runs with the sweep at 4f54765 and without it at d259903, and the report at
-58667f8, whose benches and design are those of a0c2aab. The work
+b756409, whose benches and design are those of a0c2aab. The work
 found the cases below.
 
 .. list-table::
