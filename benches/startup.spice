@@ -3,8 +3,8 @@
 
 xdut vdd 0 vref vr_ptat pd t0 t1 t2 t3 t4 midvbe_bgr
 
-* Each case runs 500 us past its start, because VREF creeps for some 300 us at fs_cold_5v0 and
-* t99 is timed against VREF at the end of the case.
+* Each case runs 500 us past its start and t99 is timed against VREF at the end of the case, so
+* a slow creep after the first settling is still caught.
 * Case a (1) ramps VDD from 0 V over 10 us with PD low and is timed from 10 us. Case b (2)
 * ramps VDD from 0 V with PD high and is timed from PD's fall at 20 us. Case c (3) starts from
 * the operating point, holds PD high from 10 to 30 us and is timed from 30 us.
@@ -23,6 +23,10 @@ vt1   t1       0 dc 0
 vt2   t2       0 dc 0
 vt3   t3       0 dc 0
 bt4   t4       0 v = v(vdd)
+
+* the stated load of each output
+cvref  vref     0 0.5p
+cptat  vr_ptat  0 0.5p
 
 * The transient runs at reltol=1e-4, not at the op benches' 1e-6, because at 1e-6 a case takes
 * several times as long. Case c's operating point still regulates to a few microvolts. Its largest
