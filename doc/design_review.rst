@@ -476,11 +476,11 @@ sequencer" gives the design and every figure. The work found the cases below.
      - tests/test_trim_bench.py, test_a_missing_model_gives_no_figure (both benches) and test_a_verilog_error_builds_no_model
      - closed
    * - D-5
-     - at ss_cold_2v4 the switch path of code 31 reads 1.88 Mohm, so VREF is a high-impedance output: 10 nA drawn from it moves it by about 19 mV
-     - medium: a load on VREF that the specification does not state would spoil it
-     - none: the specification has no output load; the datasheet must say that VREF drives a high-impedance input, or the switches grow
-     - trim bench, ron_max_kohm at the five corners
-     - open
+     - VREF leaves through up to 1.88 Mohm (ss_cold_2v4), and no output load was stated
+     - medium: a load slows start-up or shifts VREF
+     - README section 7: at most 0.5 pF, no DC current
+     - startup bench, 0.5 pF on each output; test_startup_deck_loads_vref_with_half_a_picofarad
+     - closed
    * - D-6
      - with a budget of 256 clocks VREF was 1.75 % off at READY at fs_cold_5v0, because the start-up settles slowly (review table, L-3)
      - high: powerup_ready fails at one corner

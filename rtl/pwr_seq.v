@@ -4,9 +4,8 @@
 // The host's serial port reaches the trim register only once READY is high, so a load during
 // start-up cannot be overwritten by the sequencer's own load, or half-shifted by it. READY waits
 // SETTLE_CYCLES after the code is latched, because VREF steps and glitches while the tap
-// switches change over. STARTUP_CYCLES counts the host's clock: 512 cycles of 1 MHz cover the
-// block's start-up, whose VREF comes within 1 % of its settled value about 315 us after PD falls
-// (fs_cold_5v0, the slowest corner).
+// switches change over. STARTUP_CYCLES counts the host's clock: 512 cycles at 1 MHz are over ten
+// times the startup bench's largest t99, 47.1 us (ss_cold_2v4, the slowest corner).
 
 module pwr_seq #(
     parameter [15:0] STARTUP_CYCLES = 16'd512,

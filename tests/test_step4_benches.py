@@ -139,6 +139,18 @@ def test_startup_deck_times_by_hand(tmp_path, monkeypatch, capsys, tau_us):
     assert (out["t99_us"] <= 50) == (tau_us * math.log(100) < 50)
 
 
+def test_startup_deck_loads_vref_with_half_a_picofarad(tmp_path):
+    """VREF behind 10 Mohm with almost no capacitance of its own settles through the bench's
+    0.5 pF alone, with tau = 5 us: no load or 1 pF would read 0 or twice the time."""
+    reference = startup.reference_v()
+    tau = 10e6 * 0.5e-12
+    run_ideal("startup", tmp_path, on_at=3.3 - 1e-3, vref_level=reference, line_slope=0.0,
+              vref_r=10e6, vref_tau=1e-12, tail_tau=2e-6)
+    cases = startup.read_cases(tmp_path / "startup.txt")
+    for name, (t99, _) in startup_by_hand(tau, 2e-6).items():
+        assert cases[name]["t99_us"] == pytest.approx(t99 * 1e6, abs=0.05), name
+
+
 def test_startup_deck_prints_its_op_of_case_c(tmp_path):
     got = run_ideal("startup", tmp_path, on_at=3.3 - 1e-3, line_slope=0.0)
     assert got["va_vb_mv"] == pytest.approx(1e-3 * (3.3 - 3.5) * 1e3, rel=1e-6)

@@ -227,6 +227,10 @@ an SVG of every schematic into build/pictures/.
 | midvbe_trimsel | a binary tree of transmission gates from the 32 taps to VREF, driven by T0 to T4 and their inverses; it carries no DC current | VDD VSS TAP0..TAP31 T0..T4 VREF |
 | midvbe_bgr | the block | VDD VSS VREF VR_PTAT PD T0 T1 T2 T3 T4 |
 
+VREF and VR_PTAT each drive a high-impedance input of at most 0.5 pF and no DC current, and
+the startup bench carries 0.5 pF on each (section 8). With 1 pF on each, start-up at
+ss_cold_2v4 takes longer than 50 us.
+
 None of these five cells is laid out yet; signoff holds the sizer rows on midvbe_bgr's schematic
 and signoff/pending lists the missing layouts.
 
@@ -244,23 +248,24 @@ regulate, and each that regulates also prints va_vb_mv and tail_vsd_v.
 | psrr | AC of 1 V on VDD, -20 log10 of VREF at 1 kHz | psrr_1k |
 | pd | supply current with PD high | pd_current |
 | noise | VREF's noise integrated from 0.1 to 10 Hz | noise (stretch) |
-| startup | three cases (a VDD ramp with PD low; PD falling after the ramp; a restart after PD was raised), the largest t99 and the tail's time to 95 %; a case that ends more than 10 % from vref_target reads its span, 500 us | startup |
+| startup | three cases (a VDD ramp with PD low; PD falling after the ramp; a restart after PD was raised) with 0.5 pF on VREF and on VR_PTAT, the largest t99 and the tail's time to 95 %; a case that ends more than 10 % from vref_target reads its span, 500 us | startup |
 | loop | the loop broken at the op-amp's output by double injection: loop gain, unity-gain frequency, phase margin | loop_pm (own, at least 55 degrees) |
 
 The project's own rows print as stretch rows, and [[goal]] entries in signoff/bandgap.toml gate
 loop_pm, va_vb, tail_vsd, pair_vsd, casc_vds and iq_3v3 (at 20 uA) on the schematic.
 
-Three candidates of a faster loop were compared on probe netlists under the same benches (step
-4a, the report "The loop for a 50 us start-up", doc/reports/loop-study.md), and the chosen one,
-one folded-cascode stage driving pgate with a bias cell of its own and degenerated mirror legs,
-is the design since step 4b. In the `.ci/run` of a clean clone of commit 4e37ab0 every row is
-met on the schematic: t99 26.3 to 43.0 us (ss_cold_2v4), phase margin 63.3 to 70.1 degrees at
-21.3 to 32.2 kHz, PSRR 49.36 dB at worst (ss_cold_2v4), supply current 17.01 uA at worst at
-3.3 V (ff_hot_5v0). The op-amp's offset misses its budget: sigma 0.197 mV over 40 samples
-against 0.15 mV. doc/reports/regulating-loop.md, section 7, gives every figure, and the
-crossings study (`signoff sim signoff/crossings.toml iq loop startup psrr --schematic`); its
-sections 1 to 6 are the record of step 4's loop. tests/cases/loop_study/README.md says how to run
-the probes.
+Three candidates of a faster loop were compared on probe netlists under the same benches (step 4a,
+the report "The loop for a 50 us start-up", doc/reports/loop-study.md), and the chosen one, one
+folded-cascode stage driving pgate with a bias cell of its own and degenerated mirror legs, is the
+design since step 4b. In the `.ci/run` of a clean clone of commit 4e37ab0 every row is met on the
+schematic: phase margin 63.3 to 70.1 degrees at 21.3 to 32.2 kHz, PSRR 49.36 dB at worst
+(ss_cold_2v4), supply current 17.01 uA at worst at 3.3 V (ff_hot_5v0). With the outputs' load, the
+startup bench reads t99 28.96 to 47.10 us, the largest at ss_cold_2v4 (`signoff sim
+signoff/bandgap.toml startup --schematic --samples 0` on commit 74519d1). The op-amp's offset
+misses its budget: sigma 0.197 mV over 40 samples against 0.15 mV. doc/reports/regulating-loop.md,
+section 7, gives every figure, and the crossings study (`signoff sim signoff/crossings.toml iq loop
+startup psrr --schematic`); its sections 1 to 6 are the record of step 4's loop.
+tests/cases/loop_study/README.md says how to run the probes.
 
 ## 9. The trim
 

@@ -255,14 +255,17 @@ The sizer leaves out the tail clamp's follower, which stays a little on.
 | sizer (uA) | 11.53 | 8.26 | 17.22 | 17.12 | 8.35 |
 | iq bench (uA) | 11.48 | 8.30 | 17.01 | 16.92 | 8.39 |
 
-Every figure of the locked corners below comes from one run: `.ci/run` on a clean clone of commit
+Every figure of the locked corners below comes from one run, `.ci/run` on a clean clone of commit
 4e37ab0, 2026-12-26 (8 cores), whose `signoff run signoff/bandgap.toml` held every row on
-midvbe_bgr's schematic. t99 is given for cases a, b and c.
+midvbe_bgr's schematic. The two start-up rows are the exception. They come from the startup bench
+with 0.5 pF on VREF and on VR_PTAT, the outputs' stated load (`signoff sim signoff/bandgap.toml
+startup --schematic --samples 0` on commit 74519d1, 2026-12-27). t99 is given for cases a, b
+and c.
 
 | row | limit | tt | ss_cold_2v4 | ff_hot_5v0 | sf_hot_2v4 | fs_cold_5v0 |
 |---|---|---|---|---|---|---|
-| startup, t99 a, b, c (us) | 50 | 28.9, 29.9, 28.7 | 41.1, 43.0, 35.7 | 28.1, 29.3, 22.7 | 35.4, 37.5, 30.9 | 26.5, 26.3, 29.2 |
-| tail at 95 %, largest case (us) | | 11.7 | 24.5 | 7.5 | 12.4 | 8.2 |
+| startup, t99 a, b, c (us) | 50 | 27.8, 29.0, 27.5 | 45.4, 47.1, 31.8 | 27.6, 29.0, 25.4 | 35.1, 37.2, 30.8 | 27.3, 29.3, 28.7 |
+| tail at 95 %, largest case (us) | | 9.7 | 24.2 | 2.9 | 12.3 | 7.5 |
 | loop_pm (deg), UGF (kHz) | 55 | 65.30, 27.03 | 70.10, 21.31 | 63.34, 32.16 | 64.74, 28.94 | 66.89, 25.83 |
 | loop gain at 1 Hz (dB) | | 55.75 | 52.58 | 50.81 | 48.56 | 44.35 |
 | iq_3v3 (uA) | 30, goal 20 | 11.48 | 8.30 | 17.01 | 16.92 | 8.39 |
@@ -281,7 +284,8 @@ of VDS (rows pair_vsd and casc_vds, goals 0.3 and 0.2 V). The sizer rows read -0
 -0.08 mV for VREF, -0.85 C and -0.12 mV for VR_PTAT, and 13.2 uV/C of slope difference.
 
 The four crossings ran once, outside CI (`signoff sim signoff/crossings.toml iq loop startup psrr
---schematic --samples 0` on the tree of commit 4e37ab0, 2026-12-26), with the figures below.
+--schematic --samples 0` on the tree of commit 4e37ab0, 2026-12-26), with the figures below. Their
+t99 is that of the startup bench with both outputs unloaded.
 
 | crossing | t99 a, b, c (us) | UGF (kHz), phase margin (deg) | psrr_1k (dB) | iq at the corner's VDD (uA) |
 |---|---|---|---|---|
@@ -290,12 +294,13 @@ The four crossings ran once, outside CI (`signoff sim signoff/crossings.toml iq 
 | ff_hot_5v0_rhigh | 26.7, 32.6, 28.5 | 26.48, 63.52 | 56.65 | 14.20 |
 | ss_cold_2v4_rlow | 31.8, 33.7, 27.0 | 26.28, 69.44 | 45.87 | 9.91 |
 
-The start-up meets its row at every corner and crossing, and its design target of 40 us at every
-one but ss_cold_2v4 (43.0 us), where the tail's clamp cannot reach the tail from 2.4 V and the
-tail takes 24.5 us to reach 95 %. The op-amp's offset misses its budget (0.197 mV over 40
-samples against 0.15 mV): the sinks and the top mirror carry NB's clamp current as well as their
-own, and the pair cannot grow without slowing the tail. PSRR at ss_cold_2v4_rlow has less than
-1 dB to spare. At sf_hot_2v4 pgate sits low enough to leave MC2 about 0.19 V of VDS (a probe of
-the design, `signoff sim` on the working tree before commit 4e37ab0). Fault no_startup (MKICK
-removed) is caught: with it, startup reads 52.5 to 500 us over the five corners, case c not
-starting at tt (the same run).
+The start-up meets its row at every corner, with 0.5 pF on each output, and at every crossing
+unloaded. It meets its design target of 40 us at every one but ss_cold_2v4 (47.1 us), where the
+tail's clamp cannot reach the tail from 2.4 V and the tail takes 24.2 us to reach 95 %. The
+op-amp's offset misses its budget (0.197 mV over 40 samples against 0.15 mV): the sinks and the top
+mirror carry NB's clamp current as well as their own, and the pair cannot grow without slowing the
+tail. PSRR at ss_cold_2v4_rlow has less than 1 dB to spare. At sf_hot_2v4 pgate sits low enough to
+leave MC2 about 0.19 V of VDS (a probe of the design, `signoff sim` on the working tree before
+commit 4e37ab0). Fault no_startup (MKICK removed) is caught: with it, startup reads 52.5 to 500 us
+over the five corners, case c not starting at tt (the clean-clone `.ci/run` of 4e37ab0, both
+outputs unloaded).

@@ -28,7 +28,7 @@ clock's domain.
 
 | parameter | default | basis |
 |---|---|---|
-| STARTUP_CYCLES | 512 | at 1 MHz, 1.6 times the 315 us after which VREF stays within 1 % of its settled value at fs_cold_5v0, the slowest corner (section 4) |
+| STARTUP_CYCLES | 512 | at 1 MHz, over ten times the startup bench's largest t99, 47.1 us (ss_cold_2v4, the slowest corner; the report "The regulating loop on the schematic", section 7) |
 | SETTLE_CYCLES | 8 | VREF steps, and glitches by tens of millivolts, while the tap switches change over; read at the latching edge it was 5.4 % low at tt |
 
 Counted in rising clock edges, PD falls on the third edge after power-on reset is released, the
@@ -107,19 +107,18 @@ regulate.
 | sf_hot_2v4 | 0.0000 | 530.62 | 1.2290 |
 | fs_cold_5v0 | 0.0004 | 530.62 | 1.2341 |
 
-With a budget of 256 cycles, READY rose at 274.62 us and VREF read 1.75 % low at fs_cold_5v0
-and 0.59 % at ss_cold_2v4 (run of the same bench before the budget was raised). A probe of
-fs_cold_5v0 carried on to 700 us put VREF within 1 % of its settled value from 329 us after the
-start of the ramp, 315 us after PD fell, and within 0.5 % from 365 us. The startup bench read 199 us at
-that corner with cases of 200 us, against a VREF that had not settled; its cases now run 500 us
-and read 313.0 us there for case b and 362.7 us for case a (review table, D-3).
+With a budget of 256 cycles, READY rose at 274.62 us and VREF read 1.75 % low at fs_cold_5v0 and
+0.59 % at ss_cold_2v4 (run of the same bench before the budget was raised). A probe of fs_cold_5v0
+carried on to 700 us put VREF within 1 % of its settled value from 329 us after the start of the
+ramp, 315 us after PD fell, and within 0.5 % from 365 us. The startup bench read 199 us at that
+corner with cases of 200 us, against a VREF that had not settled; its cases were lengthened to
+500 us and then read 313.0 us there for case b and 362.7 us for case a (review table, D-3).
 
-The READY time is the budget, not the block's start-up, and it will shrink when the start-up
-meets its row. tests/test_trim_bench.py runs both decks on an ideal block through the built
-models: the trim deck reads every step as one LSB and a 50 kohm path as 50.0 kohm, and the
-powerup deck reads READY at 530.60 us and an error of exp(-526 / 100) = 0.52 % for a VREF that
-rises with a 100 us time constant from PD's fall, both worked out by hand from the edge counts
-of section 1.
+The READY time is the budget, not the block's start-up. tests/test_trim_bench.py runs both decks on
+an ideal block through the built models: the trim deck reads every step as one LSB and a 50 kohm
+path as 50.0 kohm, and the powerup deck reads READY at 530.60 us and an error of exp(-526 / 100) =
+0.52 % for a VREF that rises with a 100 us time constant from PD's fall, both worked out by hand
+from the edge counts of section 1.
 
 ## 5. Crossings
 
