@@ -229,7 +229,9 @@ an SVG of every schematic into build/pictures/.
 
 VREF and VR_PTAT each drive a high-impedance input of at most 0.5 pF and no DC current, and
 the startup bench carries 0.5 pF on each (section 8). With 1 pF on each, start-up at
-ss_cold_2v4 takes longer than 50 us.
+ss_cold_2v4 takes longer than 50 us: the startup bench reads 50.43 us there with 1 pF in place
+of 0.5 pF (`signoff sim signoff/bandgap.toml startup --schematic --samples 0 --corner
+ss_cold_2v4` on a copy of commit ed426ef with that one change).
 
 None of these five cells is laid out yet; signoff holds the sizer rows on midvbe_bgr's schematic
 and signoff/pending lists the missing layouts.
